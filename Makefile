@@ -1,0 +1,84 @@
+# ----------------------------------------------------------------------
+# Makefile  build and check the ciopadslice views
+# ----------------------------------------------------------------------
+
+PDK_ROOT   ?= /opt/pdk
+PDK        := ihp-sg13g2
+KIT        := $(PDK_ROOT)/$(PDK)
+MAGICRC    := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+XSCHEMRC   := $(KIT)/libs.tech/xschem/xschemrc
+PYTHON_EXE ?= /opt/eda/bin/python3
+export PDK_ROOT PDK PYTHON_EXE
+
+PAD_CELLS  := esd_dual_a esd_dual_d
+CELLS      := $(PAD_CELLS)
+
+MAGIC_LIB  := $(wildcard magic/lib/*.tcl)
+
+SPICE      := $(CELLS:%=build/spice/%.spice)
+GDS        := $(CELLS:%=build/gds/%.gds)
+LEF        := $(CELLS:%=build/lef/%.lef)
+
+.PHONY: all install views spice gds lef lef-commit tests klvs signoff test clean
+.DELETE_ON_ERROR:
+
+all: install views
+
+install:
+	bash tools/install.sh
+
+views: spice gds lef
+
+# ----------------------------------------------------------------------
+# Schematic netlists
+# ----------------------------------------------------------------------
+
+spice: $(SPICE)
+
+build/spice/%.spice: xschem/%.sch tools/netlist.sh
+	bash tools/netlist.sh $< $@
+
+# ----------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------
+
+gds: $(GDS)
+
+build/gds/%.gds: magic/%.tcl $(MAGIC_LIB) tools/magic.sh
+	bash tools/magic.sh gds $< $*
+
+# ----------------------------------------------------------------------
+# Abstracts
+# ----------------------------------------------------------------------
+
+lef: $(LEF)
+
+build/lef/%.lef: build/gds/%.gds magic/lef.tcl tools/magic.sh
+	bash tools/magic.sh lef magic/lef.tcl $*
+
+lef-commit: $(LEF)
+	cp $(LEF) lef/
+
+# ----------------------------------------------------------------------
+# Checks
+# ----------------------------------------------------------------------
+
+tests: views
+	tclsh tests/all.tcl
+
+klvs: $(SPICE) $(GDS)
+	tclsh tools/klvs.tcl $(CELLS)
+
+signoff: views
+	signoff run signoff/pad.toml
+
+# Every part runs, so the log holds the sign-off verdict after a failure.
+test: all
+	status=0; \
+	$(MAKE) tests   || status=1; \
+	$(MAKE) klvs    || status=1; \
+	$(MAKE) signoff || status=1; \
+	exit $$status
+
+clean:
+	rm -rf build

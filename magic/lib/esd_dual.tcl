@@ -1,0 +1,379 @@
+# ----------------------------------------------------------------------
+# esd_dual.tcl  dual diode generator, metal styles A and D
+# ----------------------------------------------------------------------
+
+source [file join [file dirname [info script]] draw.tcl]
+
+namespace eval esd_dual {
+    variable keys {
+        style fingers finger_width segments segment_space anode_width
+        cathode_width gap metal_space top_cathode cathode_offset
+        bus_width bar_width ring_width well_enclosure well_space pad_bus
+    }
+    variable top_names {Metal2 2 Metal3 3 Metal4 4 Metal5 5}
+}
+
+# ----------------------------------------------------------------------
+# Parameters
+# ----------------------------------------------------------------------
+
+proc esd_dual::defaults {} {
+    return {
+        style          A
+        fingers        2
+        finger_width   40.0
+        segments       5
+        segment_space  0.80
+        anode_width    0.90
+        cathode_width  4.00
+        gap            0.50
+        metal_space    0.21
+        top_cathode    Metal5
+        cathode_offset {0 0 0 0}
+        bus_width      4.00
+        bar_width      1.00
+        ring_width     1.00
+        well_enclosure 0.50
+        well_space     0.50
+        pad_bus        4.00
+    }
+}
+
+proc esd_dual::fail {message} {
+    return -code error "esd_dual: $message"
+}
+
+proc esd_dual::number {params key} {
+    set value [dict get $params $key]
+    if {![string is double -strict $value]} {
+        fail "$key is '$value', not a number"
+    }
+    return $value
+}
+
+proc esd_dual::check {params} {
+    variable keys
+    variable top_names
+
+    foreach key $keys {
+        if {![dict exists $params $key]} {
+            fail "parameter $key is missing"
+        }
+    }
+    foreach key [dict keys $params] {
+        if {$key ni $keys} {
+            fail "unknown parameter $key"
+        }
+    }
+
+    set style [string toupper [dict get $params style]]
+    if {$style ni {A D}} {
+        fail "style '[dict get $params style]' is not drawn (A or D)"
+    }
+
+    foreach key {fingers segments} {
+        set value [dict get $params $key]
+        if {![string is integer -strict $value] || $value < 1} {
+            fail "$key is '$value', not a whole number of at least 1"
+        }
+    }
+    foreach key {finger_width segment_space anode_width cathode_width gap
+                 metal_space bus_width bar_width ring_width well_enclosure
+                 well_space pad_bus} {
+        if {[number $params $key] <= 0} {
+            fail "$key is [dict get $params $key], not above zero"
+        }
+    }
+
+    # Metal1 space and the least widths and spaces of the kit
+    if {[dict get $params metal_space] < 0.21} {
+        fail "metal_space [dict get $params metal_space] is under 0.21 um (M2.b)"
+    }
+    if {[dict get $params gap] < [dict get $params metal_space]} {
+        fail "gap is less than metal_space"
+    }
+    if {[dict get $params anode_width] < 0.31} {
+        fail "anode_width [dict get $params anode_width] leaves no contact row"
+    }
+    if {[dict get $params cathode_width] < 0.31} {
+        fail "cathode_width [dict get $params cathode_width] leaves no contact row"
+    }
+
+    set length [expr {[dict get $params finger_width] / [dict get $params segments]}]
+    if {abs([draw::snap $length] - $length) > 1e-9} {
+        fail "finger_width / segments = $length um is off the 5 nm grid"
+    }
+
+    set top [dict get $params top_cathode]
+    if {![dict exists $top_names $top]} {
+        fail "top_cathode is '$top', not one of [dict keys $top_names]"
+    }
+    set levels [expr {[dict get $top_names $top] - 1}]
+    set offsets [dict get $params cathode_offset]
+    if {[llength $offsets] != $levels} {
+        fail "cathode_offset has [llength $offsets] values, $top needs $levels (Metal2 up)"
+    }
+    foreach offset $offsets {
+        if {![string is double -strict $offset] || $offset < 0} {
+            fail "cathode_offset value '$offset' is not a number of at least 0"
+        }
+    }
+
+    # Cathode metal left on a shared stripe; every level carries a via
+    set ext [expr {([dict get $params gap] - [dict get $params metal_space]) / 2.0}]
+    set level 2
+    foreach offset $offsets {
+        set width [expr {[dict get $params cathode_width] + 2 * $ext - 2 * $offset}]
+        if {$width < 0.30 - 1e-9} {
+            fail [format "cathode offset %s on Metal%d leaves %.3f um of cathode metal, under 0.30 um" \
+                $offset $level $width]
+        }
+        incr level
+    }
+    return [dict set params style $style]
+}
+
+# ----------------------------------------------------------------------
+# One diode: rail ladder, anode stripes and metal stack
+# ----------------------------------------------------------------------
+
+# Draws one diode with its rail ladder from x0, y0 up.  Returns the
+# rail and anode columns and the bus box for the caller.
+proc esd_dual::diode {params kind x0 y0} {
+    dict with params {}
+    if {$kind eq "up"} {
+        set rail_type  nsd
+        set rail_cont  nsc
+        set anode_type pdiode
+        set anode_cont pdic
+    } else {
+        set rail_type  psd
+        set rail_cont  psc
+        set anode_type ndiode
+        set anode_cont ndic
+    }
+
+    set pitch   [expr {$cathode_width + 2 * $gap + $anode_width}]
+    set width   [expr {($fingers + 1) * $cathode_width + $fingers * ($anode_width + 2 * $gap)}]
+    set length  [expr {$finger_width / $segments}]
+    set span    [expr {$segments * $length + ($segments - 1) * $segment_space}]
+    set ext     [expr {($gap - $metal_space) / 2.0}]
+    set y_seg   [expr {$y0 + $bus_width + $gap}]
+    set y_bar   [expr {$y_seg + $span + $gap}]
+    set y_top   [expr {$y_bar + $bar_width}]
+    set x1      $x0
+    set x2      [expr {$x0 + $width}]
+
+    # rail ladder: rails, bottom bus and top bar in one Activ shape
+    set rails {}
+    for {set r 0} {$r <= $fingers} {incr r} {
+        set rx [expr {$x0 + $r * $pitch}]
+        lappend rails [list $rx [expr {$rx + $cathode_width}]]
+        draw::rect $rail_type $rx $y0 [expr {$rx + $cathode_width}] $y_top
+    }
+    draw::rect $rail_type $x1 $y0 $x2 [expr {$y0 + $bus_width}]
+    draw::rect $rail_type $x1 $y_bar $x2 $y_top
+
+    set anodes {}
+    for {set f 0} {$f < $fingers} {incr f} {
+        set ax [expr {$x0 + $cathode_width + $gap + $f * $pitch}]
+        lappend anodes [list $ax [expr {$ax + $anode_width}]]
+    }
+
+    # Metal1 cathode: ladder grown into the gaps, outer edges flush
+    set cathode_m1 {}
+    foreach rail $rails {
+        lassign $rail rx1 rx2
+        set mx1 [expr {$rx1 == $x1 ? $rx1 : $rx1 - $ext}]
+        set mx2 [expr {$rx2 == $x2 ? $rx2 : $rx2 + $ext}]
+        lappend cathode_m1 [list $mx1 $y0 $mx2 $y_top]
+    }
+    lappend cathode_m1 [list $x1 $y0 $x2 [expr {$y0 + $bus_width + $ext}]]
+    lappend cathode_m1 [list $x1 [expr {$y_bar - $ext}] $x2 $y_top]
+    foreach box $cathode_m1 {
+        draw::rect metal1 {*}$box
+    }
+
+    # Metal1 anode stripes
+    set anode_y1 [expr {$y_seg - $ext}]
+    set anode_y2 [expr {$y_seg + $span + $ext}]
+    foreach anode $anodes {
+        lassign $anode ax1 ax2
+        draw::rect metal1 [expr {$ax1 - $ext}] $anode_y1 [expr {$ax2 + $ext}] $anode_y2
+    }
+
+    # Upper cathode metal, pulled back by each level's offset
+    set level 2
+    set cathode_boxes [dict create 1 $cathode_m1]
+    foreach offset $cathode_offset {
+        set boxes {}
+        foreach rail $rails {
+            lassign $rail rx1 rx2
+            set mx1 [expr {$rx1 == $x1 ? $rx1 : $rx1 - $ext + $offset}]
+            set mx2 [expr {$rx2 == $x2 ? $rx2 : $rx2 + $ext - $offset}]
+            lappend boxes [list $mx1 $y0 $mx2 [expr {$y_top - $offset}]]
+        }
+        lappend boxes [list $x1 $y0 $x2 [expr {$y0 + $bus_width + $ext - $offset}]]
+        foreach box $boxes {
+            draw::rect [draw::metal $level] {*}$box
+        }
+        dict set cathode_boxes $level $boxes
+        incr level
+    }
+    set top_level [expr {$level - 1}]
+
+    # Anode stacks run up past the top bar to the PAD bus
+    set pad_y1 [expr {$y_top + $metal_space}]
+    set anode_boxes {}
+    foreach anode $anodes {
+        lassign $anode ax1 ax2
+        set box [list [expr {$ax1 - $ext}] $anode_y1 [expr {$ax2 + $ext}] $pad_y1]
+        lappend anode_boxes $box
+        for {set level 2} {$level <= $top_level} {incr level} {
+            draw::rect [draw::metal $level] {*}$box
+        }
+    }
+
+    # FEOL devices and contacts, one Activ island per segment
+    foreach anode $anodes {
+        lassign $anode ax1 ax2
+        for {set s 0} {$s < $segments} {incr s} {
+            set sy [expr {$y_seg + $s * ($length + $segment_space)}]
+            draw::rect $anode_type $ax1 $sy $ax2 [expr {$sy + $length}]
+            draw::rect $anode_cont [expr {$ax1 + 0.07}] [expr {$sy + 0.07}] \
+                [expr {$ax2 - 0.07}] [expr {$sy + $length - 0.07}]
+        }
+    }
+    foreach rail $rails {
+        lassign $rail rx1 rx2
+        draw::rect $rail_cont [expr {$rx1 + 0.07}] [expr {$y0 + 0.07}] \
+            [expr {$rx2 - 0.07}] [expr {$y_top - 0.07}]
+    }
+    draw::rect $rail_cont [expr {$x1 + 0.07}] [expr {$y0 + 0.07}] \
+        [expr {$x2 - 0.07}] [expr {$y0 + $bus_width - 0.07}]
+    draw::rect $rail_cont [expr {$x1 + 0.07}] [expr {$y_bar + 0.07}] \
+        [expr {$x2 - 0.07}] [expr {$y_top - 0.07}]
+
+    # Via stacks on cathode and anode metal
+    for {set level 1} {$level < $top_level} {incr level} {
+        foreach lower [dict get $cathode_boxes $level] {
+            foreach upper [dict get $cathode_boxes [expr {$level + 1}]] {
+                set both [draw::overlap $lower $upper]
+                if {$both ne {}} {
+                    lassign $both bx1 by1 bx2 by2
+                    if {$bx2 - $bx1 >= 0.30 && $by2 - $by1 >= 0.30} {
+                        draw::via $level {*}$both
+                    }
+                }
+            }
+        }
+        foreach box $anode_boxes {
+            lassign $box bx1 by1 bx2 by2
+            if {$level == 1} {
+                set by2 $anode_y2
+            }
+            draw::via $level $bx1 $by1 $bx2 $by2
+        }
+    }
+
+    return [dict create x1 $x1 x2 $x2 y_top $y_top pad_y1 $pad_y1 \
+        top_level $top_level anodes $anode_boxes \
+        bus [list $x1 $y0 $x2 [expr {$y0 + $bus_width}]]]
+}
+
+# ----------------------------------------------------------------------
+# The cell
+# ----------------------------------------------------------------------
+
+proc esd_dual::draw {cell params} {
+    set params [check $params]
+    dict with params {}
+
+    load $cell -silent
+    select top cell
+    erase *
+    box values 0 0 0 0
+
+    set band [expr {$well_enclosure + $well_space + $ring_width}]
+    set diode_width [expr {($fingers + 1) * $cathode_width + $fingers * ($anode_width + 2 * $gap)}]
+    set y0 $band
+
+    # down diode at the left, its ladder joined to the outer ring
+    set down [diode $params down 0 $y0]
+    set y_top [dict get $down y_top]
+
+    # up diode in its NWell
+    set well_x1 [expr {$diode_width + $well_space}]
+    set up_x0   [expr {$well_x1 + $well_enclosure}]
+    set up [diode $params up $up_x0 $y0]
+    set well_x2 [expr {$up_x0 + $diode_width + $well_enclosure}]
+    draw::rect nwell $well_x1 [expr {$y0 - $well_enclosure}] \
+        $well_x2 [expr {$y_top + $well_enclosure}]
+
+    # outer P+ ring on VSS
+    set x_right  [expr {$well_x2 + $well_space + $ring_width}]
+    set ring_top [expr {$y_top + $band}]
+    set ring_x1  [expr {$x_right - $ring_width}]
+    set ring {}
+    lappend ring [list $diode_width 0 $x_right $ring_width]
+    lappend ring [list $diode_width [expr {$ring_top - $ring_width}] $x_right $ring_top]
+    lappend ring [list $ring_x1 0 $x_right $ring_top]
+    lappend ring [list 0 0 $diode_width $y0]
+    lappend ring [list 0 $y_top $diode_width $ring_top]
+    foreach box $ring {
+        draw::rect psd {*}$box
+        draw::rect metal1 {*}$box
+    }
+
+    # Contact areas of the ring stay 0.4 um apart, because Magic cuts
+    # small and large areas on different grids and they collide.
+    set inset 0.07
+    set apart 0.40
+    set cut_x1 [expr {$diode_width + $apart}]
+    set cut_x2 [expr {$ring_x1 - $apart}]
+    set cuts {}
+    lappend cuts [list $cut_x1 $inset $cut_x2 [expr {$ring_width - $inset}]]
+    lappend cuts [list $cut_x1 [expr {$ring_top - $ring_width + $inset}] $cut_x2 [expr {$ring_top - $inset}]]
+    lappend cuts [list [expr {$ring_x1 + $inset}] $inset [expr {$x_right - $inset}] [expr {$ring_top - $inset}]]
+    lappend cuts [list $inset $inset [expr {$diode_width - $inset}] [expr {$y0 - $inset}]]
+    lappend cuts [list $inset [expr {$y_top + $inset}] [expr {$diode_width - $inset}] [expr {$ring_top - $inset}]]
+    foreach box $cuts {
+        draw::rect psc {*}$box
+    }
+
+    # PAD bus over the top bar joins every anode stack
+    set top_level [dict get $down top_level]
+    set pad_y1 [dict get $down pad_y1]
+    set pad_y2 [expr {$pad_y1 + $pad_bus}]
+    set pad_x1 [lindex [dict get $down anodes] 0 0]
+    set pad_x2 [lindex [dict get $up anodes] end 2]
+    set pad_metal [draw::metal $top_level]
+    draw::rect $pad_metal $pad_x1 $pad_y1 $pad_x2 $pad_y2
+    for {set level $top_level} {$level < 7} {incr level} {
+        draw::rect [draw::metal [expr {$level + 1}]] $pad_x1 $pad_y1 $pad_x2 $pad_y2
+    }
+    for {set level $top_level} {$level < 7} {incr level} {
+        draw::via $level $pad_x1 $pad_y1 $pad_x2 $pad_y2
+    }
+
+    # VSS and VDD leave the buses on the top cathode metal
+    set top_cathode_metal [draw::metal $top_level]
+    foreach diode [list $down $up] {
+        lassign [dict get $diode bus] bx1 by1 bx2 by2
+        draw::rect $top_cathode_metal $bx1 0 $bx2 $by2
+    }
+
+    # pins
+    draw::pin PAD metal7 1 signal $pad_x1 $pad_y1 $pad_x2 $pad_y2
+    lassign [dict get $up bus] bx1 by1 bx2 by2
+    draw::pin VDD $top_cathode_metal 2 power $bx1 0 $bx2 $by2
+    lassign [dict get $down bus] bx1 by1 bx2 by2
+    draw::pin VSS $top_cathode_metal 3 ground $bx1 0 $bx2 $by2
+
+    # abutment box
+    set top [expr {max($ring_top, $pad_y2)}]
+    units internal
+    property FIXED_BBOX [format "0 0 %d %d" [expr {round($x_right * 200)}] [expr {round($top * 200)}]]
+    units microns
+    return [list 0 0 $x_right $top]
+}

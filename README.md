@@ -1,0 +1,74 @@
+# ciopadslice
+
+IHP SG13G2 high-speed input cells for an optical-link receiver
+
+## 1 Description
+
+ciopadslice is a library of input cells for the IHP SG13G2 process. It contains low-capacitance ESD dual diodes, a pad, an RC rail clamp, input termination, bias cells and CML receiver slices built on the npn13G2 transistor. The dual diodes come in four metal styles after the paper "RF/High-Speed I/O ESD Protection: Co-optimizing Strategy Between BEOL Capacitance and HBM Immunity in Advanced CMOS Process". Each style trades the capacitance of the metal stack above the diodes against HBM robustness.
+
+The cells in this release are listed below.
+
+| Cell       | Function                                |
+|------------|-----------------------------------------|
+| esd_dual_a | ESD dual diode, full metal stripes (style A) |
+| esd_dual_d | ESD dual diode, tapered upper cathodes (style D) |
+
+## 2 Build and Test
+
+Two commands set up and run everything on a fresh machine. They are run from the repository root.
+
+| Command     | Action                                                                                  |
+|-------------|-----------------------------------------------------------------------------------------|
+| `make`      | Installs what is missing (`tools/install.sh`), then builds the SPICE, GDS and LEF views |
+| `make test` | Runs `make`, the tests, a second LVS with the kit's KLayout deck and `signoff run signoff/pad.toml` |
+
+Views are written to build/ and are never committed. `make lef-commit` copies the built LEF abstracts into lef/. CI runs `.ci/run`, which calls the same targets under a one-hour limit and prints the pending list at the end.
+
+## 3 Tools
+
+The following tools are required. The installer stops with the name of any tool or kit file that is missing.
+
+| Tool          | Version         | Source                                                        |
+|---------------|-----------------|---------------------------------------------------------------|
+| Magic         | 8.3             | Machine image                                                 |
+| netgen        | 1.5             | Machine image                                                 |
+| xschem        | 3.4             | Machine image                                                 |
+| ngspice       | 45              | Machine image                                                 |
+| KLayout       | 0.30            | Machine image, kit's run_lvs.py under `$PYTHON_EXE`           |
+| tclsh         | 8.6 with tcllib | Debian packages tcl and tcllib                                |
+| klayout-pex   | 0.6.12          | PyPI, in a Python 3.12 venv made by the installer             |
+| signoff       | machine's own   | Machine image, the sign-off command                           |
+
+xschem 3.4 is the release the project was specified against. The machine has 3.4.7, which is used.
+
+The installer reads the variables below from the environment.
+
+| Variable     | Default                                   |
+|--------------|-------------------------------------------|
+| `PDK_ROOT`   | /opt/pdk (the kit is `$PDK_ROOT/ihp-sg13g2`) |
+| `PYTHON_EXE` | /opt/eda/bin/python3                      |
+| `KPEX_VENV`  | `$HOME/.local/share/ciopadslice/kpex`     |
+
+The installer also makes `$HOME/.xschem`, because parallel xschem batch runs can exit without a netlist when that folder is missing.
+
+## 4 Sign-off
+
+A cell is signed off only when the last line printed by `signoff run signoff/pad.toml` is `SIGNOFF PASS`. A last line of `SIGNOFF OPEN` means that every remaining failure is on the pending list in signoff/pending. Any other ending is a failure.
+
+## 5 Repository Layout
+
+The repository is organized as follows.
+
+| Folder          | Contents                                               |
+|-----------------|--------------------------------------------------------|
+| xschem/         | Schematics and symbols                                 |
+| magic/          | Magic Tcl layout scripts, one per cell, and the LEF script |
+| magic/lib/      | Magic Tcl procedures shared by the layout scripts      |
+| lef/            | Committed LEF abstracts                                |
+| signoff/        | Sign-off configuration (pad.toml) and the pending list |
+| tools/          | Installer and build and check scripts                  |
+| tests/          | Tcl test suite (all.tcl)                               |
+| tests/cases/    | Test inputs written for this project                   |
+| tests/fixtures/ | Test inputs taken from elsewhere                       |
+| tests/faults/   | Deliberate test bug patches, planted by signoff in a copy |
+| doc/            | Datasheet and design notes                             |
