@@ -19,7 +19,7 @@ SPICE      := $(CELLS:%=build/spice/%.spice)
 GDS        := $(CELLS:%=build/gds/%.gds)
 LEF        := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all install views spice gds lef lef-commit tests klvs signoff test clean
+.PHONY: all install views spice gds lef lef-commit tests klvs layers signoff test clean
 .DELETE_ON_ERROR:
 
 all: install views
@@ -69,6 +69,10 @@ tests: views
 klvs: $(SPICE) $(GDS)
 	tclsh tools/klvs.tcl $(CELLS)
 
+# The dual-diode styles share their FEOL and differ only in metal.
+layers: $(GDS)
+	tclsh tools/layers.tcl -equal "Activ pSD nSD NWell" $(PAD_CELLS)
+
 signoff: views
 	signoff run signoff/pad.toml
 
@@ -77,6 +81,7 @@ test: all
 	status=0; \
 	$(MAKE) tests   || status=1; \
 	$(MAKE) klvs    || status=1; \
+	$(MAKE) layers  || status=1; \
 	$(MAKE) signoff || status=1; \
 	exit $$status
 
