@@ -35,7 +35,7 @@ views: spice gds lef
 
 spice: $(SPICE)
 
-build/spice/%.spice: xschem/%.sch tools/netlist.sh
+build/spice/%.spice: xschem/%.sch tools/netlist.sh $(XSCHEMRC)
 	bash tools/netlist.sh $< $@
 
 # ----------------------------------------------------------------------
@@ -44,7 +44,7 @@ build/spice/%.spice: xschem/%.sch tools/netlist.sh
 
 gds: $(GDS)
 
-build/gds/%.gds: magic/%.tcl $(MAGIC_LIB) tools/magic.sh
+build/gds/%.gds: magic/%.tcl $(MAGIC_LIB) tools/magic.sh $(MAGICRC)
 	bash tools/magic.sh gds $< $*
 
 # ----------------------------------------------------------------------

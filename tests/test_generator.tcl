@@ -111,4 +111,45 @@ case generator_run_missing_script {
     expect_exit $result 2 {no script magic/nothing.tcl}
 }
 
+# ----------------------------------------------------------------------
+# Drawn areas of esd_dual_a against a hand calculation
+# ----------------------------------------------------------------------
+
+# Areas in um2 from the default parameters: two ladders of three 4.00 x
+# 49.2 rails with bus and bar, 20 segments of 0.9 x 8.0, the fill above
+# and below the down ladder, and the outer ring.
+proc hand_areas {} {
+    set params [esd_dual::defaults]
+    dict with params {}
+    set width  [expr {($fingers + 1) * $cathode_width + $fingers * ($anode_width + 2 * $gap)}]
+    set height [expr {$bus_width + $gap + $finger_width + ($segments - 1) * $segment_space + $gap + $bar_width}]
+    set inner  [expr {$width - ($fingers + 1) * $cathode_width}]
+    set ladder [expr {($fingers + 1) * $cathode_width * $height + $inner * ($bus_width + $bar_width)}]
+    set junction [expr {2 * $fingers * $finger_width * $anode_width}]
+    set band   [expr {$well_enclosure + $well_space + $ring_width}]
+    set right  [expr {2 * $width + 2 * ($well_space + $well_enclosure) + $ring_width}]
+    set fill   [expr {2 * $width * $band}]
+    set ring   [expr {2 * ($right - $width) * $ring_width + ($height + 2 * $band - 2 * $ring_width) * $ring_width}]
+    return [dict create Activ.drawing [expr {2 * $ladder + $junction + $fill + $ring}] Recog.diode $junction]
+}
+
+case generator_areas_by_hand {
+    set gds [file join $test::root build gds esd_dual_a.gds]
+    assert {[file exists $gds]} "no $gds, run make gds first"
+    set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "/opt/eda/bin/python3"}]
+    set result [run $python [file join $test::root tools gds_layers.py] $gds]
+    expect_exit $result 0
+    set measured {}
+    foreach line [split [dict get $result output] \n] {
+        if {[regexp {^esd_dual_a (1 0|99 31) (\S+) (\S+)$} $line -> pair name area]} {
+            dict set measured $name $area
+        }
+    }
+    dict for {name expected} [hand_areas] {
+        assert {[dict exists $measured $name]} "$name not measured"
+        set got [dict get $measured $name]
+        assert {abs($got - $expected) < 1e-3} "$name is $got um2, hand calculation $expected um2"
+    }
+}
+
 finish

@@ -23,13 +23,31 @@ proc write_file {path text} {
     close $channel
 }
 
+# Writes an interpreter stand-in that runs BODY for an XOR query and
+# passes every other query to the real interpreter.
+proc xor_stand_in {name body} {
+    set path [file join $::folder $name]
+    write_file $path [join [list \
+        "#!/bin/sh" \
+        "if \[ \"\$2\" != --xor \]; then exec '$::python_exe' \"\$@\"; fi" \
+        $body \
+        ""] \n]
+    file attributes $path -permissions 0755
+    return $path
+}
+
+proc layers_with {python args} {
+    run -dir $::folder -env [list PYTHON_EXE $python] $::tclsh $::layers_tool {*}$args
+}
+
 # ----------------------------------------------------------------------
 # Generated cells
 # ----------------------------------------------------------------------
 
 case layers_cells {
     expect_exit [run $python_exe $generator $gds_folder] 0
-    foreach cell {equal_a equal_d step_base step_wide nbulay unlisted} {
+    foreach cell {equal_a equal_d step_base step_wide step_moved shape_wide shape_tall
+                  nested_d fine_grid nbulay unlisted} {
         assert {[file size $gds_folder/$cell.gds] > 0} "no $gds_folder/$cell.gds"
     }
 }
@@ -41,8 +59,9 @@ case layers_cells {
 case layers_equal {
     set result [layers -equal {Activ pSD} equal_a equal_d]
     expect_exit $result 0 {^layers: pass$}
-    expect_exit $result 0 {^  Activ\.drawing +40\.000000 +40\.000000  equal$}
-    expect_exit $result 0 {^  pSD\.drawing +40\.000000 +40\.000000  equal$}
+    expect_exit $result 0 {^  name +equal_a +equal_d +xor equal_d  result$}
+    expect_exit $result 0 {^  Activ\.drawing +40\.000000 +40\.000000 +0\.000000  equal$}
+    expect_exit $result 0 {^  pSD\.drawing +40\.000000 +40\.000000 +0\.000000  equal$}
 }
 
 case layers_step_a_larger {
@@ -55,14 +74,64 @@ case layers_step_d_larger {
     expect_exit $result 1 {^layers equal: FAIL Activ\.drawing differs: step_base 40\.000000, step_wide 40\.020000$}
 }
 
+# The area is inside the tolerance, the 1 x 1 nm box still fails the XOR.
 case layers_tolerance_limit {
     set result [layers -equal Activ edge_base edge_limit]
-    expect_exit $result 0 {^  Activ\.drawing +40\.000000 +40\.000001  equal$}
+    expect_exit $result 1 {^  Activ\.drawing +40\.000000 +40\.000001 +0\.000001  differs$}
+    expect_exit $result 1 {^layers equal: FAIL Activ\.drawing shapes differ between edge_base and edge_limit, XOR 0\.000001 um2 in 1 polygon$}
+    assert {![regexp -line {FAIL Activ\.drawing differs:} [dict get $result output]]} "area outside the tolerance"
 }
 
 case layers_tolerance_past {
     set result [layers -equal Activ edge_base edge_past]
     expect_exit $result 1 {^layers equal: FAIL Activ\.drawing differs: edge_base 40\.000000, edge_past 40\.000002$}
+}
+
+# ----------------------------------------------------------------------
+# Equal shapes
+# ----------------------------------------------------------------------
+
+case layers_xor_moved {
+    set result [layers -equal Activ step_base step_moved]
+    expect_exit $result 1 {^  Activ\.drawing +40\.000000 +40\.000000 +0\.040000  differs$}
+    expect_exit $result 1 {^layers equal: FAIL Activ\.drawing shapes differ between step_base and step_moved, XOR 0\.040000 um2 in 2 polygons$}
+    assert {![regexp -line {FAIL Activ\.drawing differs:} [dict get $result output]]} "areas differ"
+}
+
+case layers_xor_moved_reversed {
+    set result [layers -equal Activ step_moved step_base]
+    expect_exit $result 1 {^  Activ\.drawing +40\.000000 +40\.000000 +0\.040000  differs$}
+    expect_exit $result 1 {^layers equal: FAIL Activ\.drawing shapes differ between step_moved and step_base, XOR 0\.040000 um2 in 2 polygons$}
+}
+
+case layers_xor_reshaped {
+    set result [layers -equal Activ shape_wide shape_tall]
+    expect_exit $result 1 {^  Activ\.drawing +2\.000000 +2\.000000 +2\.000000  differs$}
+    expect_exit $result 1 {^layers equal: FAIL Activ\.drawing shapes differ between shape_wide and shape_tall, XOR 2\.000000 um2 in 1 polygon$}
+}
+
+case layers_xor_wider {
+    set result [layers -equal Activ step_wide step_base]
+    expect_exit $result 1 {^layers equal: FAIL Activ\.drawing shapes differ between step_wide and step_base, XOR 0\.020000 um2 in 1 polygon$}
+}
+
+case layers_xor_nested {
+    set result [layers -equal Activ equal_a nested_d]
+    expect_exit $result 0 {^  Activ\.drawing +40\.000000 +40\.000000 +0\.000000  equal$}
+}
+
+case layers_xor_three_cells {
+    set result [layers -equal Activ equal_a equal_d step_moved]
+    expect_exit $result 1 {^  name +equal_a +equal_d +step_moved +xor equal_d +xor step_moved  result$}
+    expect_exit $result 1 {^  Activ\.drawing +40\.000000 +40\.000000 +40\.000000 +0\.000000 +0\.040000  differs$}
+    expect_exit $result 1 {^layers equal: FAIL Activ\.drawing shapes differ between equal_a and step_moved, XOR 0\.040000 um2 in 2 polygons$}
+    expect_exit $result 1 {^layers: FAIL, problems: 1$}
+}
+
+case layers_xor_direct {
+    set result [run -dir $gds_folder $python_exe $gds_layers --xor equal_a.gds equal_d.gds 1/0 7/0]
+    expect_exit $result 0 {^equal_a equal_d 1 0 0 0\.000000$}
+    expect_exit $result 0 {^equal_a equal_d 7 0 0 0\.000000$}
 }
 
 case layers_one_sided {
@@ -120,6 +189,41 @@ case layers_garbled_output {
     file attributes $stand_in -permissions 0755
     set result [run -dir $folder -env [list PYTHON_EXE $stand_in] $tclsh $layers_tool equal_a]
     expect_exit $result 1 {^layers equal_a: FAIL garbled line from gds_layers\.py: "equal_a 1 0 Activ\.drawing forty"$}
+}
+
+case layers_xor_other_grid {
+    set result [layers -equal Activ equal_a fine_grid]
+    expect_exit $result 1 {^layers equal: FAIL no XOR of fine_grid against equal_a, gds_layers\.py exit 1: .*fine_grid\.gds: database unit 0\.0005 um}
+    expect_exit $result 1 {^  Activ\.drawing +40\.000000 +40\.000000 +\?  unchecked$}
+}
+
+case layers_xor_missing_gds {
+    set result [run -dir $gds_folder $python_exe $gds_layers --xor equal_a.gds absent.gds 1/0]
+    expect_exit $result 1 {^gds_layers: absent\.gds: no such file$}
+}
+
+case layers_xor_bad_layer {
+    set result [run -dir $gds_folder $python_exe $gds_layers --xor equal_a.gds equal_d.gds 1:0]
+    expect_exit $result 2 {bad layer "1:0", expected LAYER/DATATYPE}
+}
+
+case layers_xor_garbled_output {
+    set stand_in [xor_stand_in xor_garbled "echo 'equal_a equal_d 1 0 0 none'"]
+    set result [layers_with $stand_in -equal Activ equal_a equal_d]
+    expect_exit $result 1 {^layers equal: FAIL no XOR of equal_d against equal_a, garbled line from gds_layers\.py: "equal_a equal_d 1 0 0 none"$}
+}
+
+case layers_xor_no_output {
+    set stand_in [xor_stand_in xor_silent "exit 0"]
+    set result [layers_with $stand_in -equal Activ equal_a equal_d]
+    expect_exit $result 1 {^layers equal: FAIL no XOR of equal_d against equal_a, no XOR line for Activ\.drawing from gds_layers\.py$}
+    expect_exit $result 1 {^  Activ\.drawing +40\.000000 +40\.000000 +\?  unchecked$}
+}
+
+case layers_xor_crash {
+    set stand_in [xor_stand_in xor_crash "echo 'Segmentation fault' >&2; exit 139"]
+    set result [layers_with $stand_in -equal Activ equal_a equal_d]
+    expect_exit $result 1 {^layers equal: FAIL no XOR of equal_d against equal_a, gds_layers\.py exit 139: Segmentation fault$}
 }
 
 # ----------------------------------------------------------------------

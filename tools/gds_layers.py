@@ -63,10 +63,10 @@ def read_table(path):
 
 
 # ----------------------------------------------------------------------
-# Layout areas
+# Layout reading
 # ----------------------------------------------------------------------
 
-def layout_lines(path, table):
+def read_layout(path):
     if not os.path.isfile(path):
         raise LayoutError(f"{path}: no such file")
     layout = db.Layout()
@@ -83,26 +83,88 @@ def layout_lines(path, table):
     top = tops[0]
     if not re.fullmatch(r"\S+", top.name):
         raise LayoutError(f"{path}: top cell name \"{top.name}\" has blanks")
+    return layout, top
 
-    # group layer indexes by number, merge per layer
+
+def layer_indexes(layout):
     indexes = {}
     for index in layout.layer_indexes():
         info = layout.get_info(index)
         indexes.setdefault((info.layer, info.datatype), []).append(index)
+    return indexes
+
+
+# Returns the flattened shapes of one LAYER/DATATYPE, merged, and whether
+# the layer holds any shape at all (texts included).
+def layer_region(layout, top, indexes):
+    region = db.Region()
+    present = False
+    for index in indexes:
+        if not top.begin_shapes_rec(index).at_end():
+            present = True
+        region.insert(top.begin_shapes_rec(index))
+    return region.merged(), present
+
+
+# ----------------------------------------------------------------------
+# Layout areas
+# ----------------------------------------------------------------------
+
+def layout_lines(path, table):
+    layout, top = read_layout(path)
+    indexes = layer_indexes(layout)
 
     lines = []
     for key in sorted(indexes):
-        region = db.Region()
-        present = False
-        for index in indexes[key]:
-            if not top.begin_shapes_rec(index).at_end():
-                present = True
-            region.insert(top.begin_shapes_rec(index))
+        region, present = layer_region(layout, top, indexes[key])
         if not present:
             continue
-        area = region.merged().area() * layout.dbu * layout.dbu
+        area = region.area() * layout.dbu * layout.dbu
         name = table.get(key, "-")
         lines.append(f"{top.name} {key[0]} {key[1]} {name} {area:.6f}")
+    return lines
+
+
+# ----------------------------------------------------------------------
+# Shape differences
+# ----------------------------------------------------------------------
+
+def parse_keys(specs):
+    keys = []
+    for spec in specs:
+        match = re.fullmatch(r"(\d+)/(\d+)", spec)
+        if match is None:
+            raise ValueError(f"bad layer \"{spec}\", expected LAYER/DATATYPE")
+        key = (int(match.group(1)), int(match.group(2)))
+        if key in keys:
+            raise ValueError(f"layer {spec} is given twice")
+        keys.append(key)
+    return keys
+
+
+# Shapes are compared in place, with no shift or alignment of the cells.
+def xor_lines(first_path, second_path, keys):
+    first_layout, first_top = read_layout(first_path)
+    second_layout, second_top = read_layout(second_path)
+
+    # A different database unit would need a scaled and possibly rounded
+    # copy, so it is reported instead of compared.
+    if abs(first_layout.dbu - second_layout.dbu) > 1e-12:
+        raise LayoutError(f"{second_path}: database unit {second_layout.dbu:g} um, "
+                          f"{first_path} has {first_layout.dbu:g} um")
+
+    first_indexes = layer_indexes(first_layout)
+    second_indexes = layer_indexes(second_layout)
+    dbu = first_layout.dbu
+
+    lines = []
+    for key in keys:
+        first, _ = layer_region(first_layout, first_top, first_indexes.get(key, []))
+        second, _ = layer_region(second_layout, second_top, second_indexes.get(key, []))
+        difference = (first ^ second).merged()
+        area = difference.area() * dbu * dbu
+        lines.append(f"{first_top.name} {second_top.name} {key[0]} {key[1]} "
+                     f"{difference.count()} {area:.6f}")
     return lines
 
 
@@ -113,15 +175,37 @@ def layout_lines(path, table):
 def main():
     parser = argparse.ArgumentParser(
         prog="gds_layers.py",
-        description="Print CELL LAYER DATATYPE NAME AREA_UM2 for every layer of each GDS.")
+        description="Print CELL LAYER DATATYPE NAME AREA_UM2 for every layer of each GDS. "
+                    "With --xor, print CELL_A CELL_B LAYER DATATYPE POLYGONS AREA_UM2 for "
+                    "the XOR of each given layer of two GDS files.")
     parser.add_argument("--lyp", default=default_table_file(),
                         help="layer table (default: the kit's sg13g2.lyp under $PDK_ROOT)")
     parser.add_argument("--table", action="store_true",
                         help="print LAYER DATATYPE NAME for every entry of the layer table")
+    parser.add_argument("--xor", action="store_true",
+                        help="arguments are GDS_A GDS_B LAYER/DATATYPE ...")
     parser.add_argument("gds", nargs="*", metavar="GDS")
     options = parser.parse_args()
-    if not options.table and not options.gds:
+    if options.xor:
+        if options.table:
+            parser.error("--xor and --table exclude each other")
+        if len(options.gds) < 3:
+            parser.error("--xor wants GDS_A GDS_B LAYER/DATATYPE ...")
+        try:
+            keys = parse_keys(options.gds[2:])
+        except ValueError as error:
+            parser.error(str(error))
+    elif not options.table and not options.gds:
         parser.error("no GDS given")
+
+    if options.xor:
+        try:
+            lines = xor_lines(options.gds[0], options.gds[1], keys)
+        except LayoutError as error:
+            print(f"gds_layers: {error}", file=sys.stderr)
+            return 1
+        print("\n".join(lines))
+        return 0
 
     try:
         table = read_table(options.lyp)

@@ -272,7 +272,7 @@ foreach cell $cells {
 }
 
 # ----------------------------------------------------------------------
-# Equal areas
+# Compared layers
 # ----------------------------------------------------------------------
 
 if {!$equal_given} {
@@ -300,15 +300,84 @@ foreach cell $cells {
     }
 }
 
+# ----------------------------------------------------------------------
+# Shape differences
+# ----------------------------------------------------------------------
+
+# Returns a dictionary LABEL -> {POLYGONS AREA} for the XOR of CELL
+# against REFERENCE, or raises the reason.
+proc cell_xor {reference cell labels} {
+    global table_names
+
+    set keys [dict create]
+    foreach label $labels {
+        dict set keys [dict get $table_names $label] $label
+    }
+    lassign [run_script --xor build/gds/$reference.gds build/gds/$cell.gds {*}[dict keys $keys]] \
+        status output errors
+    if {$status ne "0"} {
+        error [script_failure $status $errors]
+    }
+
+    set result [dict create]
+    foreach line [expr {$output eq "" ? {} : [split $output \n]}] {
+        if {![regexp {^(\S+) (\S+) (\d+) (\d+) (\d+) (\d+\.\d{6})$} $line -> \
+                  first second layer datatype polygons area]} {
+            error "garbled line from gds_layers.py: \"$line\""
+        }
+        set key $layer/$datatype
+        if {![dict exists $keys $key]} {
+            error "garbled line from gds_layers.py: \"$line\", layer $key was not asked for"
+        }
+        set label [dict get $keys $key]
+        if {[dict exists $result $label]} {
+            error "garbled output from gds_layers.py: XOR of $key twice"
+        }
+        if {$first ne $reference || $second ne $cell} {
+            error "top cells in the XOR are $first and $second, expected $reference and $cell"
+        }
+        if {$polygons == 0 && [micro $area] != 0} {
+            error "garbled line from gds_layers.py: \"$line\" has an area without polygons"
+        }
+        dict set result $label [list $polygons $area]
+    }
+    foreach label $labels {
+        if {![dict exists $result $label]} {
+            error "no XOR line for $label from gds_layers.py"
+        }
+    }
+    return $result
+}
+
+set reference [lindex $cells 0]
+set xors      [dict create]
+foreach cell [lrange $cells 1 end] {
+    if {[llength $equal_rows] == 0} {
+        break
+    }
+    if {[catch {cell_xor $reference $cell $equal_rows} result]} {
+        problem equal "no XOR of $cell against $reference, [lindex [split $result \n] 0]"
+        continue
+    }
+    dict set xors $cell $result
+}
+
+# ----------------------------------------------------------------------
+# Comparison table
+# ----------------------------------------------------------------------
+
 set width 16
 foreach cell $cells {
-    set width [expr {max($width, [string length $cell])}]
+    set width [expr {max($width, [string length $cell], [string length "xor $cell"])}]
 }
 set header [format "  %-22s" name]
 foreach cell $cells {
     append header [format " %${width}s" $cell]
 }
-puts "layers equal: merged area in um2"
+foreach cell [lrange $cells 1 end] {
+    append header [format " %${width}s" "xor $cell"]
+}
+puts "layers equal: merged area and XOR against $reference in um2"
 puts "$header  result"
 
 foreach label $equal_rows {
@@ -325,26 +394,52 @@ foreach label $equal_rows {
         append row [format " %${width}s" $area]
     }
 
-    set reference [lindex $values 0]
-    set result    equal
+    set reference_area [lindex $values 0]
+    set area_result    equal
     foreach value [lrange $values 1 end] {
-        if {$value eq "-" || $reference eq "-"} {
-            if {$value ne $reference} {
-                set result differs
+        if {$value eq "-" || $reference_area eq "-"} {
+            if {$value ne $reference_area} {
+                set area_result differs
             }
-        } elseif {abs([micro $value] - [micro $reference]) > $tolerance} {
-            set result differs
+        } elseif {abs([micro $value] - [micro $reference_area]) > $tolerance} {
+            set area_result differs
         }
     }
-    if {[lsearch -exact -not $values -] < 0} {
+    set result $area_result
+
+    # The XOR has no tolerance. Its polygon count also catches a sliver
+    # whose area rounds to zero in the printed digits.
+    set shape_problems {}
+    foreach cell [lrange $cells 1 end] {
+        if {![dict exists $xors $cell]} {
+            append row [format " %${width}s" ?]
+            if {$result eq "equal"} {
+                set result unchecked
+            }
+            continue
+        }
+        lassign [dict get $xors $cell $label] polygons area
+        append row [format " %${width}s" $area]
+        if {$polygons > 0 || [micro $area] > 0} {
+            set result differs
+            set noun [expr {$polygons == 1 ? "polygon" : "polygons"}]
+            lappend shape_problems "$label shapes differ between $reference and $cell,\
+                XOR $area um2 in $polygons $noun"
+        }
+    }
+
+    if {[lsearch -exact -not $values -] < 0 && $result eq "equal"} {
         set result absent
     }
     puts "$row  $result"
     flush stdout
 
-    if {$result eq "differs"} {
+    if {$area_result eq "differs"} {
         set pairs [lmap cell $cells value $values {list $cell $value}]
         problem equal "$label differs: [join [lmap pair $pairs {join $pair { }}] {, }]"
+    }
+    foreach message $shape_problems {
+        problem equal $message
     }
 }
 

@@ -23,9 +23,14 @@ CELLS = {
     "equal_d": {ACTIV: [(0, 0, 6000, 4000), (4000, 0, 10000, 4000)], PSD: [STRIPE],
                 METAL1: [(0, 0, 10000, 2000)]},
 
-    # one 5 nm step wider
-    "step_base": {ACTIV: [STRIPE]},
-    "step_wide": {ACTIV: [(0, 0, 10005, 4000)]},
+    # one 5 nm step wider, then one 5 nm step to the right
+    "step_base":  {ACTIV: [STRIPE]},
+    "step_wide":  {ACTIV: [(0, 0, 10005, 4000)]},
+    "step_moved": {ACTIV: [(5, 0, 10005, 4000)]},
+
+    # 2 um2 of Activ, 2 x 1 um and 1 x 2 um
+    "shape_wide": {ACTIV: [(0, 0, 2000, 1000)]},
+    "shape_tall": {ACTIV: [(0, 0, 1000, 2000)]},
 
     # 1e-6 um2 more, then 2e-6 um2 more
     "edge_base":  {ACTIV: [STRIPE]},
@@ -41,15 +46,37 @@ CELLS = {
     "unlisted": {ACTIV: [STRIPE], UNLISTED: [STRIPE]},
 }
 
+# STRIPE as two instances of a half cell
+NESTED = {
+    "nested_d": ({ACTIV: [(0, 0, 5000, 4000)]}, [(0, 0), (5000, 0)]),
+}
 
-def write_cell(folder, name, layers):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = layout.create_cell(name)
+# STRIPE on a 0.5 nm database unit
+FINE = {
+    "fine_grid": {ACTIV: [(0, 0, 20000, 8000)]},
+}
+
+
+def insert_boxes(layout, cell, layers):
     for (layer, datatype), boxes in layers.items():
         index = layout.layer(layer, datatype)
         for box in boxes:
             cell.shapes(index).insert(db.Box(*box))
+
+
+def write_cell(folder, name, layers, dbu=0.001, child=None):
+    layout = db.Layout()
+    layout.dbu = dbu
+    cell = layout.create_cell(name)
+    insert_boxes(layout, cell, layers)
+
+    if child is not None:
+        child_layers, offsets = child
+        half = layout.create_cell(name + "_half")
+        insert_boxes(layout, half, child_layers)
+        for x, y in offsets:
+            cell.insert(db.CellInstArray(half.cell_index(), db.Trans(x, y)))
+
     layout.write(os.path.join(folder, name + ".gds"))
 
 
@@ -61,6 +88,10 @@ def main():
     os.makedirs(folder, exist_ok=True)
     for name, layers in CELLS.items():
         write_cell(folder, name, layers)
+    for name, child in NESTED.items():
+        write_cell(folder, name, {}, child=child)
+    for name, layers in FINE.items():
+        write_cell(folder, name, layers, dbu=0.0005)
     return 0
 
 

@@ -1,0 +1,251 @@
+.. ----------------------------------------------------------------------
+.. esd_dual.rst  datasheet of the dual-diode cells
+.. ----------------------------------------------------------------------
+
+========================================
+esd_dual_a, esd_dual_d  ESD dual diode
+========================================
+
+1 Description
+=============
+
+esd_dual_a and esd_dual_d protect a high-speed input pad with two diodes.
+The up diode is a P+ anode on PAD in an NWell that is tied to VDD
+(dpantenna). The down diode is an N+ cathode on PAD in the substrate,
+which is tied to VSS (dantenna). Both cells have the same FEOL and differ
+only in the metal stack above the rail stripes. Style A runs every metal
+as a full stripe at the Metal1 anode-to-cathode space. Style D keeps
+Metal1 at that space and steps the rail metal of Metal2 to Metal5 away
+from the PAD stripe, which lowers the sidewall capacitance of the PAD
+net, as in the tapered style of "RF/High-Speed I/O ESD Protection:
+Co-optimizing Strategy Between BEOL Capacitance and HBM Immunity in
+Advanced CMOS Process", section III.
+
+Each diode has two fingers. A finger is one PAD stripe between two rail
+stripes, and neighbouring fingers share their rail stripe. Every PAD
+stripe is split into five Activ segments with their own contacts, so
+each segment is one device in the extracted netlist. The rail stripes,
+a bus at the bottom and a bar at the top form one tap ladder per diode.
+The up diode's NWell is ringed by a P+ ring on VSS that joins the down
+diode's ladder. The PAD stripes rise through Metal2 to Metal5 past the
+top bar to a Metal5 bus, which is stacked up to TopMetal2.
+
+2 Pins
+======
+
+The pins are listed in the following table. Coordinates are in um from
+the lower left corner of the cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Use
+     - Layer
+     - Rectangle
+   * - PAD
+     - signal
+     - TopMetal2 (Metal5 below it)
+     - 4.355 51.410 28.245 55.410
+   * - VDD
+     - power
+     - Metal5
+     - 16.800 0.000 32.600 6.000
+   * - VSS
+     - ground
+     - Metal5
+     - 0.000 0.000 15.800 6.000
+
+Both cells are LEF blocks (CLASS BLOCK) with their wells tied inside.
+Their abstracts are lef/esd_dual_a.lef and lef/esd_dual_d.lef.
+
+3 Parameters
+============
+
+The generator, esd_dual::draw in magic/lib/esd_dual.tcl, takes the
+parameters in the following table. Lengths are in um. A missing, unknown
+or garbled parameter stops the build with a message, and no GDS is
+written.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Meaning
+   * - style
+     - A
+     - metal style, A or D
+   * - fingers
+     - 2
+     - PAD stripes per diode
+   * - finger_width
+     - 40.0
+     - junction length per finger, the sum of its segments
+   * - segments
+     - 5
+     - Activ segments per PAD stripe (8.0 um each)
+   * - segment_space
+     - 0.80
+     - Activ space between segments (segment pitch 8.8 um)
+   * - anode_width
+     - 0.90
+     - PAD stripe width (P+ up, N+ down)
+   * - cathode_width
+     - 4.00
+     - rail stripe width, equal in every style
+   * - gap
+     - 0.50
+     - Activ space from PAD stripe to rail stripe
+   * - metal_space
+     - 0.21
+     - PAD-to-rail metal space on Metal1, and on every metal of A
+   * - top_cathode
+     - Metal5
+     - highest metal of the rail stack
+   * - cathode_offset
+     - 0 0 0 0
+     - extra PAD-to-rail space on Metal2 to top_cathode
+   * - bus_width
+     - 4.00
+     - rail bus at the bottom of each ladder
+   * - bar_width
+     - 1.00
+     - rail bar at the top of each ladder
+   * - ring_width
+     - 1.00
+     - outer P+ ring on VSS
+   * - well_enclosure
+     - 0.50
+     - NWell beyond the up diode's ladder
+   * - well_space
+     - 0.50
+     - NWell to the P+ ring and to the down diode's ladder
+   * - pad_bus
+     - 4.00
+     - height of the PAD bus on Metal5 to TopMetal2
+
+A shared rail stripe keeps cathode_width + (gap - metal_space) - 2 x
+offset of metal on each level, and the generator refuses an offset that
+leaves less than 0.30 um, the least that carries a via.
+
+4 Metal styles
+==============
+
+The PAD-to-rail metal space of each style is given in the following
+table, in um. The PAD stripe metal is 1.19 um wide on every level.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Level
+     - esd_dual_a
+     - esd_dual_d
+     - Shared rail metal, D
+   * - Metal1
+     - 0.21
+     - 0.21
+     - 4.29
+   * - Metal2
+     - 0.21
+     - 0.71
+     - 3.29
+   * - Metal3
+     - 0.21
+     - 1.21
+     - 2.29
+   * - Metal4
+     - 0.21
+     - 1.71
+     - 1.29
+   * - Metal5
+     - 0.21
+     - 1.71
+     - 1.29
+
+The offsets also pull the rail bus and the rail ends back from the PAD
+stack by the same amount. The architecture asked for the D cathode to be
+widened outward to keep its cross-section. That is not done, because a
+shared rail has no outward side and the outer rails lie on the cell
+edge, so each offset narrows the rail metal of D on that level.
+
+5 Measured figures
+==================
+
+The drawn figures below come from `make layers` (tools/layers.tcl, merged
+GDS areas) and `signoff run signoff/pad.toml`, both run on the landing
+that added these cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - esd_dual_a
+     - esd_dual_d
+     - Source
+   * - cell size (um)
+     - 34.60 x 55.41
+     - 34.60 x 55.41
+     - LEF SIZE, prBoundary
+   * - prBoundary area (um2)
+     - 1917.186
+     - 1917.186
+     - make layers
+   * - area figure (um2)
+     - 1921.6
+     - 1921.6
+     - signoff lvs, CELL.area_um2
+   * - Activ area (um2)
+     - 1514.800
+     - 1514.800
+     - make layers
+   * - pSD area (um2)
+     - 881.669
+     - 881.669
+     - make layers
+   * - NWell area (um2)
+     - 843.360
+     - 843.360
+     - make layers
+   * - diode junction, both diodes (um2)
+     - 144.000
+     - 144.000
+     - make layers (Recog.diode)
+   * - devices in LVS
+     - 20
+     - 20
+     - signoff lvs
+   * - wiring capacitance, all nets (fF)
+     - 439.5
+     - 164.9
+     - signoff pex, CELL.wiring_fF
+
+The Activ, pSD and NWell areas are equal, the XOR of each of these
+layers between the two cells is empty, and Magic writes no nSD or nBuLay
+in either cell. The Activ area and the junction area agree with a
+calculation from the default parameters (tests/test_generator.tcl). Each diode has 72 um2 of junction in ten
+0.9 x 8.0 um segments. The wiring figure is the whole extracted
+capacitance of the cell. The PAD-to-ground comparison of A and D is the
+BEOL capacitance study, which is not built yet.
+
+6 Verification
+==============
+
+Both cells pass the kit's KLayout DRC deck, Magic and netgen LVS against
+the xschem netlist, the LEF check and the rebuilt-view check in
+`signoff run signoff/pad.toml`, and the kit's KLayout LVS deck
+(tools/klvs.tcl). The planted fault down_contacts_removed, which removes
+every contact of one N+ segment of the down diode in esd_dual_a, is
+caught by signoff's LVS.
+
+The following were not checked:
+
+- antenna and density rules, which signoff does not run on these cells;
+- wire resistance, because Magic's resistance extraction ends with
+  signal 11 on these diode-only cells, so they are extracted with
+  capacitance only;
+- ESD robustness, current density in the rails and buses, and current
+  spreading, which belong to the current-spreading study;
+- a lost NWell tap, which LVS does not see (the fault
+  up_tap_contacts_removed passes LVS and stands as a known miss);
+- abutment with pad_rx and clamp_rc, which are not drawn yet.

@@ -17,10 +17,10 @@ The cells in this release are listed below.
 
 Two commands set up and run everything on a fresh machine. They are run from the repository root.
 
-| Command     | Action                                                                                  |
-|-------------|-----------------------------------------------------------------------------------------|
+| Command     | Action                                                                       |
+|-------------|------------------------------------------------------------------------------|
 | `make`      | Installs what is missing (`tools/install.sh`), then builds the SPICE, GDS and LEF views |
-| `make test` | Runs `make`, the tests, a second LVS with the kit's KLayout deck and `signoff run signoff/pad.toml` |
+| `make test` | Runs `make`, the tests, the kit's KLayout LVS, the layer check and `signoff run signoff/pad.toml` |
 
 Views are written to build/ and are never committed. `make lef-commit` copies the built LEF abstracts into lef/. CI runs `.ci/run`, which calls the same targets under a one-hour limit and prints the pending list at the end.
 
@@ -71,4 +71,4 @@ The repository is organized as follows.
 | tests/cases/    | Test inputs written for this project                   |
 | tests/fixtures/ | Test inputs taken from elsewhere                       |
 | tests/faults/   | Deliberate test bug patches, planted by signoff in a copy |
-| doc/            | Datasheet and design notes                             |
+| doc/            | Datasheet (esd_dual.rst) and review table (design_review.rst) |
