@@ -71,7 +71,7 @@ The findings are listed in the following table. Severity is blocker (the part ca
      - CI budget. Benches run once per corner (x3), studies run in tests and again in signoff, and LVS, faults and rate runs were not counted, so the sum passed 60 minutes.
      - major
      - Partly fixed. .ci/run prints the measured time of each step, studies run only inside signoff as benches and the capacitance bench uses no_corners. The measured budget replaces the estimate as studies land.
-     - The CI log of each landing
+     - The CI log of each landing. On a clean clone at the landing of the dual diodes, .ci/run took 20 s to install, 2 s to build and 51 s for make test.
 
 2 Points that held
 ==================
