@@ -26,7 +26,7 @@ The findings are listed in the following table. Severity is blocker (the part ca
      - Style D with two fingers on a shared 1.8 um cathode stripe. The cathode metal left on Metal3 and above is 1.8 - 2 x (0.42 + offset) um, which is zero or less from a 0.5 um offset on.
      - blocker
      - Every rail stripe is 4.00 um wide in every style (default cathode_width). The generator refuses an offset that leaves under 0.30 um of cathode metal on a shared stripe.
-     - tests/test_generator.tcl (the case just past 0.30 um) and ``signoff run signoff/pad.toml`` (DRC and LVS of esd_dual_d with offsets of 0.5, 1.0, 1.5 and 1.5 um on Metal2 to Metal5)
+     - tests/test_generator.tcl (the case just past 0.30 um) and ``signoff run signoff/pad.toml`` (DRC and LVS of esd_dual_d with offsets of 0.5, 1.0, 1.5 and 1.5 um on Metal2 to Metal5). The bench beol measures D's PAD-to-cathode space on the drawn layout as 0.71, 1.21, 1.71 and 1.71 um on Metal2 to Metal5, each over about 178 um of facing cathode metal per diode (doc/beol_study.rst, section 2.3).
    * - R2
      - Per-finger TLP ratio of a symmetric two-finger cell. The antenna diode models put kilohms in series with each finger against milliohms of metal, and NWell and substrate extract as one node, so every style reads 1.000.
      - major
@@ -56,7 +56,7 @@ The findings are listed in the following table. Severity is blocker (the part ca
      - Taper gain with a min of 0. Signoff's min is inclusive and a layer pulled back to minimum spacing gains exactly 0, so the planted fault passes.
      - minor
      - The reduction and every taper gain have a floor of 2% of C_A.
-     - Rows beol_reduction and beol_gain_metal2 to beol_gain_metal5 in signoff/pad.toml. Bench not built yet (pad:spec:beol_*, ciopadslice:fault:d_cathode_pulled_back)
+     - Rows beol_reduction and beol_gain_metal2 to beol_gain_metal5 of the bench beol in signoff/pad.toml, which passed with gains of 14.6 to 21.1 % of C_A. The fault d_cathode_pulled_back made beol_gain_metal3 fail in the same run. tests/test_beol.tcl computes gains of 1.99 % and 2.01 % on either side of the floor.
    * - R8
      - TLP on the unchanged netlist at the rewritten netlist's amplitude. Kilohms per finger push PAD to the opposite diode's breakdown (about 11.6 V), so the current flows the wrong way.
      - minor

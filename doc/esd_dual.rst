@@ -50,11 +50,11 @@ the lower left corner of the cell.
    * - VDD
      - power
      - Metal5
-     - 16.800 0.000 32.600 6.000
+     - 16.800 0.000 32.600 6.000 (D: top at 4.645)
    * - VSS
      - ground
      - Metal5
-     - 0.000 0.000 15.800 6.000
+     - 0.000 0.000 15.800 6.000 (D: top at 4.645)
 
 Both cells are LEF blocks (CLASS BLOCK) with their wells tied inside.
 Their abstracts are lef/esd_dual_a.lef and lef/esd_dual_d.lef.
@@ -163,8 +163,9 @@ table, in um. The PAD stripe metal is 1.19 um wide on every level.
      - 1.71
      - 1.29
 
-The offsets also pull the rail bus and the rail ends back from the PAD
-stack by the same amount. The architecture asked for the D cathode to be
+The offsets also pull the rail bus, the rail ends and the Metal5 outlet
+to the VDD and VSS pins back from the PAD stack by the same amount, so
+D's pins are lower than A's. The architecture asked for the D cathode to be
 widened outward to keep its cross-section. That is not done, because a
 shared rail has no outward side and the outer rails lie on the cell
 edge, so each offset narrows the rail metal of D on that level.
@@ -217,7 +218,7 @@ that added these cells.
      - signoff lvs
    * - wiring capacitance, all nets (fF)
      - 439.5
-     - 164.9
+     - 164.1
      - signoff pex, CELL.wiring_fF
 
 The Activ, pSD and NWell areas are equal, the XOR of each of these
@@ -225,8 +226,10 @@ layers between the two cells is empty, and Magic writes no nSD or nBuLay
 in either cell. The Activ area and the junction area agree with a
 calculation from the default parameters (tests/test_generator.tcl). Each diode has 72 um2 of junction in ten
 0.9 x 8.0 um segments. The wiring figure is the whole extracted
-capacitance of the cell. The PAD-to-ground comparison of A and D is the
-BEOL capacitance study, which is not built yet.
+capacitance of the cell, VDD to VSS included. The PAD-to-ground
+comparison of A and D is given in the BEOL capacitance study
+(doc/beol_study.rst). The D figure is that of the landing of the study,
+after the Metal5 outlet was pulled back.
 
 6 Verification
 ==============

@@ -10,11 +10,25 @@ cell=${3:?missing cell}
 root=$(pwd)
 kit=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2
 rcfile=$kit/libs.tech/magic/ihp-sg13g2.magicrc
-work=$root/build/mag
-mkdir -p "$work" build/gds build/lef build/log
+# A variant for the capacitance study goes to its own folder, with the
+# cathode offset of one metal set to zero.
+# Signoff runs the study once per corner at the same time, so a variant
+# keeps its Magic files and log in its own folder.
+flat=${CIOPAD_FLAT_METAL:-}
+gds_dir=${CIOPAD_GDS_DIR:-build/gds}
+mkdir -p "$gds_dir" build/lef build/log
+gds_dir=$(cd "$gds_dir" && pwd)
+if [ -n "${CIOPAD_GDS_DIR:-}" ]; then
+    work=$gds_dir/mag
+    logs=$gds_dir
+else
+    work=$root/build/mag
+    logs=$root/build/log
+fi
+mkdir -p "$work"
 
 case $mode in
-    gds) output=$root/build/gds/$cell.gds ;;
+    gds) output=$gds_dir/$cell.gds ;;
     lef) output=$root/build/lef/$cell.lef ;;
     *)   echo "magic.sh: unknown mode $mode" >&2; exit 2 ;;
 esac
@@ -30,6 +44,7 @@ cat > "$run" <<TCL
 set ::ciopad_root {$root}
 set ::ciopad_cell {$cell}
 set ::ciopad_output {$output}
+set ::ciopad_flat_metal {$flat}
 if {[catch {source {$root/$script}} message]} {
     puts stderr "magic.sh: \$message"
     close [open {$flag} w]
@@ -46,7 +61,7 @@ if {[catch {source {$root/$script}} message]} {
 quit -noprompt
 TCL
 
-log=$root/build/log/magic_${mode}_$cell.log
+log=$logs/magic_${mode}_$cell.log
 (cd "$work" && magic -dnull -noconsole -rcfile "$rcfile" "$run") > "$log" 2>&1 || true
 if [ -f "$flag" ] || [ ! -s "$output" ]; then
     grep -E "magic.sh:|Error|error" "$log" | head -20 >&2 || true

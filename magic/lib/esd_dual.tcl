@@ -276,17 +276,38 @@ proc esd_dual::diode {params kind x0 y0} {
         }
     }
 
+    # The outlet to the pin keeps the top cathode metal's pull-back.
+    set bus_y2 [expr {min($y0 + $bus_width, $y0 + $bus_width + $ext - [lindex $cathode_offset end])}]
     return [dict create x1 $x1 x2 $x2 y_top $y_top pad_y1 $pad_y1 \
         top_level $top_level anodes $anode_boxes \
-        bus [list $x1 $y0 $x2 [expr {$y0 + $bus_width}]]]
+        bus [list $x1 $y0 $x2 $bus_y2]]
 }
 
 # ----------------------------------------------------------------------
 # The cell
 # ----------------------------------------------------------------------
 
+# The capacitance study builds variants of a cell with one metal's
+# cathode offset set to zero (magic.sh sets ::ciopad_flat_metal).
+proc esd_dual::flatten {params metal} {
+    variable top_names
+
+    set offsets [dict get $params cathode_offset]
+    if {![dict exists $top_names $metal]} {
+        fail "flat metal '$metal' is not one of [dict keys $top_names]"
+    }
+    set index [expr {[dict get $top_names $metal] - 2}]
+    if {$index >= [llength $offsets]} {
+        fail "flat metal $metal is above top_cathode [dict get $params top_cathode]"
+    }
+    return [dict set params cathode_offset [lreplace $offsets $index $index 0]]
+}
+
 proc esd_dual::draw {cell params} {
     set params [check $params]
+    if {[info exists ::ciopad_flat_metal] && $::ciopad_flat_metal ne ""} {
+        set params [flatten $params $::ciopad_flat_metal]
+    }
     dict with params {}
 
     load $cell -silent

@@ -1,0 +1,126 @@
+.. ----------------------------------------------------------------------
+.. beol_study.rst  BEOL capacitance of dual-diode styles A and D
+.. ----------------------------------------------------------------------
+
+====================================
+ciopadslice BEOL Capacitance Study
+====================================
+
+1 Method
+========
+
+Style D of the dual diode (esd_dual_d) pulls the rail-side metal away from the PAD stripes by 0.5, 1.0, 1.5 and 1.5 um on Metal2 to Metal5, while Metal1 and the whole FEOL are those of style A (esd_dual_a). The study measures what the taper saves in PAD capacitance at equal FEOL, the way the tapered-metal paper argues it in its section III.
+
+The BEOL capacitance of a style is the sum of the extracted wiring capacitors between PAD and every AC-ground net. In Magic's extraction the substrate is tied to VSS by the cell's P+ ring, so the ground nets are VDD and VSS. klayout-pex keeps the substrate apart as VSUBS, which is then a third ground net. Junction capacitance sits in the diode models and is not part of this sum. It enters only the 1 MHz AC comparison of section 2.5.
+
+The study is the bench beol in signoff/pad.toml (tools/beol_bench.tcl). It reads both cells from the netlist that signoff extracts for the bench, so a fault planted in the layout reaches the figures. It then builds and extracts the variants itself. Signoff runs the bench once per corner. Only the AC part depends on the corner, so the bench is marked no_corners.
+
+Each taper gain comes from a variant of esd_dual_d that is built by the same generator with one metal's cathode offset set to zero (tools/magic.sh with CIOPAD_FLAT_METAL) and extracted by ``signoff extract``. The gain is the variant's PAD capacitance less C_D, in percent of C_A.
+
+2 Results
+=========
+
+Every figure in this section comes from one run, ``signoff run signoff/pad.toml`` on 2026-12-22 at the landing of this study, bench beol at the tt corner (build/signoff/pad/spec/beol/tt/command.log), except where a table names another corner.
+
+2.1 A against D
+---------------
+
+The PAD wiring capacitance of both styles is given in the following table. The paper reports 30 % for its structure D at 28 GHz (its Table V). That figure is printed beside the result as a reference and is never a pass mark.
+
+=========================  ==========  ===========
+Figure                     Magic       klayout-pex
+=========================  ==========  ===========
+C_A (fF)                   414.1       222.0
+C_D (fF)                   149.0       100.1
+(C_A - C_D) / C_A (%)      64.0        54.9
+=========================  ==========  ===========
+
+The drawn FEOL of the two cells is equal, as the following table shows. nSD is not drawn in either cell, because the kit forms N+ where pSD is absent. The spec row beol_feol_equal holds the sum of the absolute differences to 0 um2.
+
+=======  ============  ============
+Layer    A (um2)       D (um2)
+=======  ============  ============
+Activ    1514.800      1514.800
+pSD      881.669       881.669
+nSD      0             0
+NWell    843.360       843.360
+=======  ============  ============
+
+2.2 Taper gain per metal
+------------------------
+
+The following table lists, for each metal, the PAD capacitance of D with that metal's offset set to zero and the gain over D. The floor of every gain is 2 % of C_A (8.3 fF).
+
+======  =================  ==================
+Metal   Variant (fF)       Gain (% of C_A)
+======  =================  ==================
+Metal2  209.4              14.58
+Metal3  225.5              18.48
+Metal4  236.4              21.10
+Metal5  234.5              20.64
+======  =================  ==================
+
+2.3 Equation (1) against extraction
+-----------------------------------
+
+Equation (1) of the paper, C_M = e0 * ed * t_m / d_s, is evaluated per metal with t_m and ed read from the kit's typical interconnect stack (sg13g2_typ.itf in the kit's parasitics folder) and d_s measured on the drawn layout (tools/beol_geometry.py, the PAD-to-VDD space with the longest facing run). The Magic column is the kit's nominal sidewall rule, cap / (d_s + offset). The extracted column is the PAD-to-VDD capacitance of a copy of the cell that holds that metal alone, extracted by Magic with signoff's settings (tools/extract.sh), divided by the facing length. The comparison is printed only and gates nothing.
+
+The per-metal coupling in aF per um of facing length is given in the following table.
+
+======  =====  ======  ======  ====  ========  =====  =========
+Metal   Style  d_s     t_m     ed    Eq. (1)   Magic  Extracted
+======  =====  ======  ======  ====  ========  =====  =========
+Metal1  A      0.210   0.420   4.1   72.6      187.8  179.6
+Metal2  A      0.210   0.490   4.1   84.7      231.5  227.7
+Metal3  A      0.210   0.490   4.1   84.7      228.4  221.6
+Metal4  A      0.210   0.490   4.1   84.7      231.4  235.8
+Metal5  A      0.210   0.490   4.1   84.7      230.0  231.0
+Metal1  D      0.210   0.420   4.1   72.6      187.8  179.6
+Metal2  D      0.710   0.490   4.1   25.1      60.5   60.3
+Metal3  D      1.210   0.490   4.1   14.7      32.3   32.2
+Metal4  D      1.710   0.490   4.1   10.4      28.9   29.0
+Metal5  D      1.710   0.490   4.1   10.4      30.7   30.7
+======  =====  ======  ======  ====  ========  =====  =========
+
+The extraction follows the kit's rule to within 4 %, and both lie 2.2 to 3.0 times above equation (1), which has no fringe term. Metal1 is the same in both styles, as it must be.
+
+2.4 Magic against klayout-pex
+-----------------------------
+
+klayout-pex 0.6.12 with its 2.5D engine reads 46 % less than Magic on A and 33 % less on D, so the two extractions disagree by more than the 15 % that the study expects. Both agree on the direction and size of the saving (55 % and 64 %). A separate klayout-pex run on A with its capacitance report (--report-caps) gives 101.5 of its 108.8 fF between PAD and VDD as same-layer sidewall coupling, about 116 aF/um on Metal2 at 0.21 um, against the 228 aF/um that Magic extracts there. The disagreement is listed in signoff/pending as ciopadslice:study:beol_kpex_agreement.
+
+2.5 The kit's ESD pair
+----------------------
+
+The PAD capacitance including the junctions was measured in ngspice AC at 1 MHz with PAD at VDD - 0.05 V (tools/pad_cap.tcl), beside that of the kit's diodevdd_4kv and diodevss_4kv at the same bias. The following table gives it at the three corners of signoff/pad.toml. This is a comparison, not a pass mark.
+
+=======  ===========  ===========  ==============  ========  ========
+Corner   A (fF)       D (fF)       Kit pair (fF)   A / kit   D / kit
+=======  ===========  ===========  ==============  ========  ========
+tt       532.2        267.1        108.2           4.92      2.47
+ss       543.4        278.4        116.9           4.65      2.38
+ff       525.1        260.1        101.5           5.17      2.56
+=======  ===========  ===========  ==============  ========  ========
+
+With the wiring capacitors removed from the extracted netlist, the 20 antenna diodes of either cell give 118.1 fF at tt (a separate run of tools/pad_cap.tcl on the same netlists), near the kit pair's 108.2 fF. The difference to the kit pair is therefore the wiring of section 2.1. With the junctions included, D is 49.8 % below A at tt.
+
+3 Verification
+==============
+
+The spec rows beol_reduction, beol_feol_equal and beol_gain_metal2 to beol_gain_metal5 are judged by signoff on the figures of section 2, and every one passed in the run named there. The fault d_cathode_pulled_back (tests/faults/d_cathode_pulled_back.patch) sets the Metal3 offset of esd_dual_d to zero in a copy of the project, and signoff reported the row beol_gain_metal3 failing under it, as it must.
+
+The following tests cover the study's own code.
+
+* tests/test_beol.tcl: the netlist reader on missing, empty, garbled, truncated and non-numeric input, a substrate node that is not named as ground, two netlists with unequal capacitance in both orders, gains of 1.99 % and 2.01 % of C_A on either side of the floor, the interconnect-stack and Magic-rule readers, equation (1) by hand, and the Metal1 hand check below.
+* tests/test_beol_geometry.tcl: facing space and length of both cells, the Metal1 facing length of A against the generator's parameters (178.72 um per net), and failing inputs.
+* tests/test_kpex.tcl and tests/test_pad_cap.tcl: the second extraction and the AC tool, including a junction capacitance worked out from the model's parameters.
+
+The Metal1 hand check takes the PAD-to-VDD coupling of A's Metal1 alone. Equation (1) gives 72.6 aF/um and the coplanar-strip fringe of both faces, e0 * ed * K(k') / K(k) with k = s / (s + 2w) for the 1.19 um anode metal, gives 90.1 aF/um. Over the 178.72 um facing length this is 29.1 fF by hand, and Magic extracts 32.1 fF. The test passes within a ratio of 0.75 to 1.33, which a factor of 2 cannot meet.
+
+4 Limits of the Study
+=====================
+
+The study has the following limits.
+
+* The AC comparison uses the antenna diode models, which are fitted in reverse bias. At 1 MHz their series resistance does not matter.
+* The paper's 30 % is a measured S-parameter figure of a different process and includes its junction and pad. The study's figures are extractions of this cell alone.

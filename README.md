@@ -55,6 +55,8 @@ The installer also makes `$HOME/.xschem`, because parallel xschem batch runs can
 
 A cell is signed off only when the last line printed by `signoff run signoff/pad.toml` is `SIGNOFF PASS`. A last line of `SIGNOFF OPEN` means that every remaining failure is on the pending list in signoff/pending. Any other ending is a failure.
 
+The BEOL capacitance study is the bench beol of signoff/pad.toml, so it runs inside `signoff run` and nowhere else. On the study's landing it gave a PAD wiring capacitance of 414.1 fF for esd_dual_a and 149.0 fF for esd_dual_d (doc/beol_study.rst).
+
 ## 5 Repository Layout
 
 The repository is organized as follows.
@@ -71,4 +73,4 @@ The repository is organized as follows.
 | tests/cases/    | Test inputs written for this project                   |
 | tests/fixtures/ | Test inputs taken from elsewhere                       |
 | tests/faults/   | Deliberate test bug patches, planted by signoff in a copy |
-| doc/            | Datasheet (esd_dual.rst) and review table (design_review.rst) |
+| doc/            | Datasheet (esd_dual.rst), BEOL capacitance study (beol_study.rst) and review table (design_review.rst) |
