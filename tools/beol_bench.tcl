@@ -5,7 +5,6 @@
 # Run by signoff as the bench beol on esd_dual_a and esd_dual_d, or by hand:
 #     tclsh tools/beol_bench.tcl ?-netlist CELLS.spice? ?-dir FOLDER? ?-parts base,feol,...?
 
-set root [pwd]
 source [file join [file dirname [file normalize [info script]]] beol.tcl]
 
 set kit       [file join [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}] ihp-sg13g2]
@@ -91,8 +90,7 @@ proc pad_ff {path cell} {
 # ----------------------------------------------------------------------
 
 proc part_base {} {
-    global netlist style_a style_d c_a c_d
-    global folder
+    global netlist style_a style_d c_a c_d folder
     if {$netlist eq ""} {
         set netlist [file join $folder cells.spice]
         set handle [open $netlist w]

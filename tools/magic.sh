@@ -10,10 +10,9 @@ cell=${3:?missing cell}
 root=$(pwd)
 kit=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2
 rcfile=$kit/libs.tech/magic/ihp-sg13g2.magicrc
-# A variant for the capacitance study goes to its own folder, with the
-# cathode offset of one metal set to zero.
+# A capacitance-study variant has one metal's cathode offset set to zero.
 # Signoff runs the study once per corner at the same time, so a variant
-# keeps its Magic files and log in its own folder.
+# keeps its GDS, Magic files and log in its own folder.
 flat=${CIOPAD_FLAT_METAL:-}
 gds_dir=${CIOPAD_GDS_DIR:-build/gds}
 mkdir -p "$gds_dir" build/lef build/log
