@@ -10,7 +10,7 @@ XSCHEMRC   := $(KIT)/libs.tech/xschem/xschemrc
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PDK_ROOT PDK PYTHON_EXE
 
-PAD_CELLS  := esd_dual_a esd_dual_d
+PAD_CELLS  := esd_dual_a esd_dual_b esd_dual_c esd_dual_d
 CELLS      := $(PAD_CELLS)
 
 MAGIC_LIB  := $(wildcard magic/lib/*.tcl)
@@ -18,8 +18,9 @@ MAGIC_LIB  := $(wildcard magic/lib/*.tcl)
 SPICE      := $(CELLS:%=build/spice/%.spice)
 GDS        := $(CELLS:%=build/gds/%.gds)
 LEF        := $(CELLS:%=build/lef/%.lef)
+PEX        := $(PAD_CELLS:%=build/pex/%.spice)
 
-.PHONY: all install views spice gds lef lef-commit tests klvs layers signoff test clean
+.PHONY: all install views spice gds lef pex lef-commit tests klvs layers signoff test clean
 .DELETE_ON_ERROR:
 
 all: install views
@@ -27,7 +28,7 @@ all: install views
 install:
 	bash tools/install.sh
 
-views: spice gds lef
+views: spice gds lef pex
 
 # ----------------------------------------------------------------------
 # Schematic netlists
@@ -58,6 +59,18 @@ build/lef/%.lef: build/gds/%.gds magic/lef.tcl tools/magic.sh
 
 lef-commit: $(LEF)
 	cp $(LEF) lef/
+
+# ----------------------------------------------------------------------
+# Netlists with resistance
+# ----------------------------------------------------------------------
+
+# Magic's resistance extraction fails on the diode cells, so klayout-pex
+# writes the netlists that signoff/pad.toml signs off.
+pex:
+	$(MAKE) -j 2 $(PEX)
+
+build/pex/%.spice: build/gds/%.gds build/spice/%.spice tools/kpex.sh tools/pex_names.py
+	bash tools/kpex.sh $< $* build/spice/$*.spice $@
 
 # ----------------------------------------------------------------------
 # Checks

@@ -1,5 +1,5 @@
 .. ----------------------------------------------------------------------
-.. beol_study.rst  BEOL capacitance of dual-diode styles A and D
+.. beol_study.rst  BEOL capacitance of the dual-diode styles
 .. ----------------------------------------------------------------------
 
 ====================================
@@ -13,14 +13,14 @@ Style D of the dual diode (esd_dual_d) pulls the rail-side metal away from the P
 
 The BEOL capacitance of a style is the sum of the extracted wiring capacitors between PAD and every AC-ground net. In Magic's extraction the substrate is tied to VSS by the cell's P+ ring, so the ground nets are VDD and VSS. klayout-pex keeps the substrate apart as VSUBS, which is then a third ground net. Junction capacitance sits in the diode models and is not part of this sum. It enters only the 1 MHz AC comparison of section 2.5.
 
-The study is the bench beol in signoff/pad.toml (tools/beol_bench.tcl). It reads both cells from the netlist that signoff extracts for the bench, so a fault planted in the layout reaches the figures. It then builds and extracts the variants itself. Signoff runs the bench once per corner. Only the AC part depends on the corner, so the bench is marked no_corners.
+The study is the bench beol in signoff/pad.toml (tools/beol_bench.tcl). The netlist that signoff signs off for these cells is klayout-pex's (make pex), so the bench has every style extracted by Magic through ``signoff extract`` with -D pex=, which gives signoff's own Magic netlist. A fault planted in the layout therefore reaches the figures. The bench then builds and extracts the variants itself, and reads the klayout-pex figures of section 2.4 from the signed-off netlist. Styles B and C (esd_dual_b and esd_dual_c) are printed beside A and D. Signoff runs the bench once per corner. Only the AC part depends on the corner, so the bench is marked no_corners.
 
 Each taper gain comes from a variant of esd_dual_d that is built by the same generator with one metal's cathode offset set to zero (tools/magic.sh with CIOPAD_FLAT_METAL) and extracted by ``signoff extract``. The gain is the variant's PAD capacitance less C_D, in percent of C_A.
 
 2 Results
 =========
 
-Every figure in this section comes from one run, ``signoff run signoff/pad.toml`` on 2026-12-22 at the landing of this study, bench beol at the tt corner (build/signoff/pad/spec/beol/tt/command.log), except where a table names another corner.
+Every figure in this section comes from one run, ``signoff run signoff/pad.toml`` on 2026-12-22 at the landing of this study, bench beol at the tt corner (build/signoff/pad/spec/beol/tt/command.log), except where a table names another corner. The C_B and C_C rows and the klayout-pex column come from the same bench in the signoff run of the landing of styles B and C, which gave the A and D figures of Magic unchanged.
 
 2.1 A against D
 ---------------
@@ -31,9 +31,13 @@ The PAD wiring capacitance of both styles is given in the following table. The p
 Figure                     Magic       klayout-pex
 =========================  ==========  ===========
 C_A (fF)                   414.1       222.0
+C_B (fF)                   265.5       146.4
+C_C (fF)                   198.3       125.7
 C_D (fF)                   149.0       100.1
 (C_A - C_D) / C_A (%)      64.0        54.9
 =========================  ==========  ===========
+
+B and C lower the PAD capacitance too, by cutting Metal1 to Metal4, and C more than B because its rail pieces face a PAD piece over 2.0 um of the 8.8 um period instead of 4.8 um. D stays lowest. The B and C figures are printed only. The klayout-pex column comes from the netlist with resistance that signoff signs off (resistor nodes of a net folded into the net), and it equals the figures of the capacitance-only klayout-pex run of the study's landing.
 
 The drawn FEOL of the two cells is equal, as the following table shows. nSD is not drawn in either cell, because the kit forms N+ where pSD is absent. The spec row beol_feol_equal holds the sum of the absolute differences to 0 um2.
 

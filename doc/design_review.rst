@@ -31,7 +31,7 @@ The findings are listed in the following table. Severity is blocker (the part ca
      - Per-finger TLP ratio of a symmetric two-finger cell. The antenna diode models put kilohms in series with each finger against milliohms of metal, and NWell and substrate extract as one node, so every style reads 1.000.
      - major
      - Kit ESD diode models in the study's own netlist, 5 segments per PAD stripe and a one-sided-feed run. A ranking that still fails is listed as a miss.
-     - Segments drawn in esd_dual_a and esd_dual_d (20 devices per cell in LVS). Study not built yet (ciopadslice:study:tlp, pad:spec:tlp_*)
+     - Bench tlp in signoff/pad.toml with the rows tlp_rank_up and tlp_rank_down, which the segment ranks pass (1.126 and 1.181 at 1 A, tt), and tests/test_tlp.tcl. The one-sided feed moves A's segment ratio from 1.056 to 1.319. The finger ranks (0.998 and 0.997) miss and stand in signoff/pending. The proxy sees only PAD-side metal, so A and D read alike, and so do B and C (doc/current_spreading.rst).
    * - R3
      - rx_cml_in at ss and -40 C. Vbe of npn13G2 is 0.91 to 0.945 V instead of 0.74 V, the emitter node falls to about 0.17 V and a 0.2 V tail leaves saturation. The swing margin was 0.26 to 0.29 V against a 0.25 V floor.
      - major
@@ -61,7 +61,7 @@ The findings are listed in the following table. Severity is blocker (the part ca
      - TLP on the unchanged netlist at the rewritten netlist's amplitude. Kilohms per finger push PAD to the opposite diode's breakdown (about 11.6 V), so the current flows the wrong way.
      - minor
      - Both netlists use the same source amplitude, and a run fails where less than 99% of the PAD current flows in the intended diode.
-     - Row tlp_intended_share in signoff/pad.toml. Bench not built yet (pad:spec:tlp_*)
+     - Row tlp_intended_share in signoff/pad.toml, 100 % in every run of the rewritten netlist. The unchanged netlist at the same amplitude gave 57.5 to 78.3 % with PAD at 26.8 to 70.7 V, as the review expected (doc/current_spreading.rst, section 2.2).
    * - R9
      - S21 of the demonstrator with antenna models. The series resistance hides the junction, so one section reads 1.2 fF at 10 GHz against 55 fF of junction and both builds look alike.
      - major
@@ -73,12 +73,137 @@ The findings are listed in the following table. Severity is blocker (the part ca
      - Partly fixed. .ci/run prints the measured time of each step, and studies run only inside signoff as benches. The capacitance bench carries no_corners, which only excuses figures that are equal at every corner, so signoff still runs it at tt, ss and ff and once more under the fault d_cathode_pulled_back. The measured budget replaces the estimate as studies land.
      - The CI log of each landing. At the landing of the dual diodes, .ci/run on a clean clone took 20 s to install, 2 s to build and 51 s for make test. At the landing of the BEOL study, on a clean clone limited to 2 cores (taskset -c 0,1), it took 22 s to install, 2 s to build and 241 s for make test, of which signoff's spec check took 75 s and its faults 102 s.
 
-2 Points that held
+2 Second review
+===============
+
+A second reading of the plan, by the same method, gave the four cases S1 to S4. The changes made for them were read once more, with short DC decks on the kit's models, which gave T1 to T5. The parts they concern are not built yet, so each rule is written into the pending row of its part in signoff/pending, and the case is checked when that part lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - clamp_rc with a single 0.5 us RC on a 1 us VDD ramp to 1.2 V. At 0.5 us VDD is 0.60 V and the RC node 0.22 V, so the 1 mm NMOS conducts during power-up. An RC short enough to stay off releases about 0.13 us after an HBM edge, while the pulse still carries about 0.56 A. A row at peak current passes both.
+     - major
+     - A detector near 0.1 us and an on-timer that only the detector starts. Benches on the whole 2 kV HBM waveform (VDD - VSS at most 3.0 V over the pulse, clamp still on at 1 us) and on a 1 us ramp to 1.32 V (clamp current under 1 mA).
+     - Not built yet (ciopadslice:cell:clamp_rc, pad:spec:clamp_*)
+   * - S2
+     - 1.33 A into PAD with VSS grounded. The clamp row limits VDD - VSS only, while the up diode puts PAD near 9 V, on the rx_cml_in base, and rx_term pulls VCM and its decoupling towards it. No row limits that voltage.
+     - major
+     - An ESD voltage window on every protected node with the receiver cells connected, in four zap modes and the pin pair, with the highest HBM level that holds it reported. A miss is a pending row.
+     - Not built yet (ciopadslice:study:esd_window)
+   * - S3
+     - ss, 1.08 V, -40 C with a DC-coupled CML driver. The inputs sit 25 to 125 mV below the budget, the emitter node falls to 0.08 V and the tail collapses, while benches with inputs centred on VCM pass.
+     - major
+     - The input is AC-coupled off the chip and rx_term sets the common mode. A replica-biased tail, several emitters per input transistor, and headroom rows run through rx_term from a 50 ohm source at both amplitude limits and with equal inputs.
+     - Not built yet (ciopadslice:cell:rx_cml_in)
+   * - S4
+     - bias_mirror at ss cannot deliver VCM = 1.03 V from a follower, and the rx_cml_in rows applied ideal levels, so they pass without a VCM source.
+     - major
+     - VCM is a mirrored current in about 1 kohm from VDD, which only supplies base currents. Its error at the block's slice count is a row, and the receiver rows take VCM from bias_mirror through rx_term.
+     - Not built yet (ciopadslice:cell:bias_mirror)
+   * - T1
+     - The window's npn13G2 limits were to come from the model's 1 uA reverse point, but the kit's VBIC model has no base-emitter breakdown, so no limit exists and a 4 V reverse base-emitter passes.
+     - major
+     - The model card's ratings are the limits (vbe_max 1.6 V, vbc_max 5.1 V, vce_max 1.6 V).
+     - Not built yet (ciopadslice:study:esd_window)
+   * - T2
+     - The four zap modes leave out the pin pair. 1.33 A from INP into a grounded INN reverses INN's base-emitter by about 12 V.
+     - major
+     - The pin pair is benched in both polarities, and anti-parallel diodes between the bases come with the window bench.
+     - Not built yet (ciopadslice:study:esd_window)
+   * - T3
+     - The input amplitude had no reference point. 100 mV pp open-circuit behind 50 ohm leaves the swing below 0.25 V at ss.
+     - major
+     - The amplitude is stated at the terminated pad, and the bench drives twice that open-circuit.
+     - Not built yet (ciopadslice:cell:rx_cml_in)
+   * - T4
+     - Rows that could not fail: the tail's Vds had no limit and no probe point, and the window named cml2cmos inputs that its bench left out.
+     - minor
+     - Vds at least 0.08 V, the emitter node labelled in the top cell, cml2cmos connected in the window bench.
+     - Not built yet (ciopadslice:cell:rx_cml_in, ciopadslice:study:esd_window)
+   * - T5
+     - A 1 us on-timer that trips at VDD/2 releases at 0.69 us, short of the row that asks for conduction at 1 us.
+     - minor
+     - The on-timer is near 2 us. Only the detector starts it, so power-up is unchanged.
+     - Not built yet (ciopadslice:cell:clamp_rc)
+
+3 Review of the extraction change
+=================================
+
+Magic's resistance extraction fails on the diode cells, so the current-spreading study needed a netlist with resistance from elsewhere. The change makes klayout-pex (2.5D, resistance and capacitance) write the netlist that signoff signs off for every pad cell (extracted in signoff/pad.toml), while signoff's own Magic run still gives LVS and its capacitance check. The change was read by one reviewer given only the specification and the plan, before the work. The findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - CI time. Four kpex runs of 1.5 to 3.5 min each and a pulse bench at three corners were not in the budget.
+     - major
+     - make pex runs two cells at a time, and the bench uses the KLU solver. The measured time is recorded in R10.
+     - The CI log of the landing (R10)
+   * - P2
+     - signoff's check wants the supplied netlist to hold at least half of Magic's capacitance. kpex reads 46 % (A) and 33 % (D) below Magic on the PAD net, so a kpex that was wrong by a factor of 2 could still pass.
+     - major
+     - None in the check, which is signoff's. The capacitance figures of the BEOL study stay on Magic's netlist, and the disagreement stays open.
+     - ciopadslice:study:beol_kpex_agreement in signoff/pending
+   * - P3
+     - Mixed extractors. A study that sizes from one netlist and simulates another mixes their errors.
+     - minor
+     - Each study sizes and simulates on the same netlist and prints the other extractor's figure beside. The S-parameter study is to size its inductors on the netlist it simulates.
+     - ciopadslice:study:sparam (rule in its pending row)
+   * - P4
+     - The half-capacitance floor would also hold a later cell that Magic can extract to a kpex netlist.
+     - minor
+     - extracted is set in [library] for the diode cells only while they are the library. A later cell that Magic extracts sets extracted = "" in its own entry.
+     - Comment in signoff/pad.toml
+   * - P5
+     - Faults run on a copy of the build folder. A fault that changes the layout would keep the clean kpex netlist, so a spec row could pass on a stale netlist.
+     - major
+     - d_cathode_pulled_back rebuilds build/pex/esd_dual_d.spice. The two LVS faults rebuild the GDS only, because LVS reads the layout.
+     - Fault entries in signoff/pad.toml
+   * - P6
+     - Scope of extracted. Benches that read capacitance from SIGNOFF_NETLIST would silently move from Magic to kpex.
+     - major
+     - The BEOL bench asks signoff extract for Magic's netlist with -D pex= and reads the kpex netlist only for its kpex rows.
+     - tools/beol_bench.tcl, row beol_kpex_reduction
+   * - P7
+     - kpex writes the ports in its own order, and a bench that instantiates by position would swap PAD and a rail.
+     - major
+     - tools/pex_names.py writes the ports in the schematic's order and checks them.
+     - tests/test_kpex.tcl
+   * - P8
+     - Running Magic from the project to get a C netlist would copy signoff's extraction.
+     - minor
+     - signoff extract with -D pex= gives Magic's netlist, so no extraction script is copied.
+     - tools/beol_bench.tcl
+   * - P9
+     - kpex names diode instances X$1, X$2 in no fixed order, so a segment could not be found by name.
+     - major
+     - tools/pex_names.py names each segment by its position in kpex's LVS database and refuses a grid that is not full.
+     - tests/test_kpex.tcl
+   * - P10
+     - The bench uses ngspice's KLU solver for speed, which could change the result unseen.
+     - minor
+     - The solver is stated in the study, and one pulse is compared with the default solver.
+     - doc/current_spreading.rst, section 3
+
+4 Points that held
 ==================
 
 The review also found that rx_term gives 93.8 to 106 ohm differential over the rppd corners, that cml2cmos works from the CML common mode and that every corner is one that signoff accepts. The 60 um pad opening meets the pad rules, the Metal5 track spacing meets the metal rules, and removing the contacts of a down-diode N+ finger makes LVS fail.
 
-3 Known miss
+5 Known miss
 ============
 
 On the up diode the rail side is the NWell, which is one net for every finger. A tap stripe that loses its contacts is therefore no open for LVS, and the extraction gives the well no resistance, so the current ratio cannot see it either.

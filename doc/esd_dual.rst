@@ -2,24 +2,30 @@
 .. esd_dual.rst  datasheet of the dual-diode cells
 .. ----------------------------------------------------------------------
 
-========================================
-esd_dual_a, esd_dual_d  ESD dual diode
-========================================
+================================================================
+esd_dual_a, esd_dual_b, esd_dual_c, esd_dual_d  ESD dual diode
+================================================================
 
 1 Description
 =============
 
-esd_dual_a and esd_dual_d protect a high-speed input pad with two diodes.
+esd_dual_a to esd_dual_d protect a high-speed input pad with two diodes.
 The up diode is a P+ anode on PAD in an NWell that is tied to VDD
 (dpantenna). The down diode is an N+ cathode on PAD in the substrate,
-which is tied to VSS (dantenna). Both cells have the same FEOL and differ
-only in the metal stack above the rail stripes. Style A runs every metal
-as a full stripe at the Metal1 anode-to-cathode space. Style D keeps
-Metal1 at that space and steps the rail metal of Metal2 to Metal5 away
-from the PAD stripe, which lowers the sidewall capacitance of the PAD
-net, as in the tapered style of "RF/High-Speed I/O ESD Protection:
-Co-optimizing Strategy Between BEOL Capacitance and HBM Immunity in
-Advanced CMOS Process", section III.
+which is tied to VSS (dantenna). The four cells have the same FEOL and
+differ only in the metal stack, after the four styles of "RF/High-Speed
+I/O ESD Protection: Co-optimizing Strategy Between BEOL Capacitance and
+HBM Immunity in Advanced CMOS Process", section III.
+
+- Style A runs every metal as a full stripe at the Metal1
+  anode-to-cathode space.
+- Style B cuts Metal1 to Metal4 of the PAD and rail stripes into aligned
+  4.8 um pieces with 4.0 um gaps. Metal5 stays a full stripe.
+- Style C cuts as B, with 6.0 um rail pieces shifted half a period
+  (4.4 um) from the PAD pieces, so a PAD piece faces a rail gap.
+- Style D keeps Metal1 at the A space and steps the rail metal of Metal2
+  to Metal5 away from the PAD stripe. This lowers the sidewall
+  capacitance of the PAD net (the tapered style).
 
 Each diode has two fingers. A finger is one PAD stripe between two rail
 stripes, and neighbouring fingers share their rail stripe. Every PAD
@@ -28,7 +34,9 @@ each segment is one device in the extracted netlist. The rail stripes,
 a bus at the bottom and a bar at the top form one tap ladder per diode.
 The up diode's NWell is ringed by a P+ ring on VSS that joins the down
 diode's ladder. The PAD stripes rise through Metal2 to Metal5 past the
-top bar to a Metal5 bus, which is stacked up to TopMetal2.
+top bar to a Metal5 bus, which is stacked up to TopMetal2. In B and C
+one PAD piece sits over each segment, so every segment keeps its
+contacts and its own stack of vias to the full Metal5 stripe.
 
 2 Pins
 ======
@@ -56,8 +64,9 @@ the lower left corner of the cell.
      - Metal5
      - 0.000 0.000 15.800 6.000 (D: top at 4.645)
 
-Both cells are LEF blocks (CLASS BLOCK) with their wells tied inside.
-Their abstracts are lef/esd_dual_a.lef and lef/esd_dual_d.lef.
+B and C have the pins of A. All four cells are LEF blocks (CLASS
+BLOCK) with their wells tied inside. Their abstracts are
+lef/esd_dual_a.lef to lef/esd_dual_d.lef.
 
 3 Parameters
 ============
@@ -75,7 +84,7 @@ written.
      - Meaning
    * - style
      - A
-     - metal style, A or D
+     - metal style, A, B, C or D
    * - fingers
      - 2
      - PAD stripes per diode
@@ -105,7 +114,19 @@ written.
      - highest metal of the rail stack
    * - cathode_offset
      - 0 0 0 0
-     - extra PAD-to-rail space on Metal2 to top_cathode
+     - extra PAD-to-rail space on Metal2 to top_cathode (D only)
+   * - cut
+     - (empty)
+     - B and C: piece length of the PAD stripe, then of the rail stripe
+       if it differs, on Metal1 to the level below top_cathode
+   * - cut_gap
+     - 0
+     - B and C: gap between PAD pieces; cut + cut_gap must equal the
+       segment pitch
+   * - cut_shift
+     - 0
+     - C: shift of the rail pieces from the PAD pieces, above 0 and under
+       the pitch; 0 in B
    * - bus_width
      - 4.00
      - rail bus at the bottom of each ladder
@@ -128,6 +149,15 @@ written.
 A shared rail stripe keeps cathode_width + (gap - metal_space) - 2 x
 offset of metal on each level, and the generator refuses an offset that
 leaves less than 0.30 um, the least that carries a via.
+
+The generator also refuses a parameter set that does not match its
+style. A and D take no cut, B and C take no offset, D needs an offset, B
+has equal pieces and no shift, and C has a shift. A PAD piece must fit
+on its segment with the contact inset, every piece must be at least
+0.50 um long, and a rail piece must not end within metal_space of the
+bus or the bar. In B and C, contacts are drawn only under Metal1 pieces,
+and rail contacts keep 0.4 um from the contact rows of the bus and the
+bar.
 
 4 Metal styles
 ==============
@@ -170,85 +200,142 @@ widened outward to keep its cross-section. That is not done, because a
 shared rail has no outward side and the outer rails lie on the cell
 edge, so each offset narrows the rail metal of D on that level.
 
+B and C keep the A space of 0.21 um wherever a PAD piece faces a rail
+piece, but they face each other over less length. The pieces on Metal1
+to Metal4 are given in the following table, per segment pitch of
+8.8 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - esd_dual_b
+     - esd_dual_c
+   * - PAD piece (um)
+     - 4.8, centred on its segment
+     - 4.8, centred on its segment
+   * - rail piece (um)
+     - 4.8, aligned with the PAD piece
+     - 6.0, centred 4.4 um above the PAD piece
+   * - gap between pieces (um)
+     - 4.0
+     - 4.0 (PAD), 2.8 (rail)
+   * - PAD length facing a rail piece (um)
+     - 4.8
+     - 2.0 (1.0 at each end of the PAD piece)
+
+Rail pieces that would run into the bus or the bar are clipped to the
+ladder, so the lowest and highest rail pieces of C are shorter than
+6.0 um.
+
 5 Measured figures
 ==================
 
 The drawn figures below come from `make layers` (tools/layers.tcl, merged
-GDS areas) and `signoff run signoff/pad.toml`, both run on the landing
-that added these cells.
+GDS areas) and `signoff run signoff/pad.toml`.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - esd_dual_a
+     - esd_dual_b
+     - esd_dual_c
      - esd_dual_d
      - Source
    * - cell size (um)
+     - 34.60 x 55.41
+     - 34.60 x 55.41
      - 34.60 x 55.41
      - 34.60 x 55.41
      - LEF SIZE, prBoundary
    * - prBoundary area (um2)
      - 1917.186
      - 1917.186
+     - 1917.186
+     - 1917.186
      - make layers
    * - area figure (um2)
+     - 1921.6
+     - 1921.6
      - 1921.6
      - 1921.6
      - signoff lvs, CELL.area_um2
    * - Activ area (um2)
      - 1514.800
      - 1514.800
+     - 1514.800
+     - 1514.800
      - make layers
    * - pSD area (um2)
+     - 881.669
+     - 881.669
      - 881.669
      - 881.669
      - make layers
    * - NWell area (um2)
      - 843.360
      - 843.360
+     - 843.360
+     - 843.360
      - make layers
    * - diode junction, both diodes (um2)
+     - 144.000
+     - 144.000
      - 144.000
      - 144.000
      - make layers (Recog.diode)
    * - devices in LVS
      - 20
      - 20
+     - 20
+     - 20
      - signoff lvs
-   * - wiring capacitance, all nets (fF)
-     - 439.5
-     - 164.1
+   * - wiring capacitance, all nets, klayout-pex (fF)
+     - 261.3
+     - 176.6
+     - 163.7
+     - 137.8
      - signoff pex, CELL.wiring_fF
+   * - PAD to VDD and VSS, Magic (fF)
+     - 414.1
+     - 265.5
+     - 198.3
+     - 149.0
+     - bench beol
 
 The Activ, pSD and NWell areas are equal, the XOR of each of these
-layers between the two cells is empty, and Magic writes no nSD or nBuLay
-in either cell. The Activ area and the junction area agree with a
-calculation from the default parameters (tests/test_generator.tcl). Each diode has 72 um2 of junction in ten
-0.9 x 8.0 um segments. The wiring figure is the whole extracted
-capacitance of the cell, VDD to VSS included. The PAD-to-ground
-comparison of A and D is given in the BEOL capacitance study
-(doc/beol_study.rst). The D figure is that of the landing of the study,
-after the Metal5 outlet was pulled back.
+layers against esd_dual_a is empty, and Magic writes no nSD or nBuLay
+in any cell. The Activ area and the junction area agree with a
+calculation from the default parameters (tests/test_generator.tcl). Each
+diode has 72 um2 of junction in ten 0.9 x 8.0 um segments. The wiring
+figure is the whole capacitance of the klayout-pex netlist that signoff
+signs off, VDD to VSS included. The Magic row is the PAD wiring
+capacitance to the rails, from the BEOL capacitance study
+(doc/beol_study.rst). The klayout-pex and Magic figures disagree, which
+the study lists as open. The figures of B and C and the klayout-pex row
+come from the signoff run of the landing of B and C, the others from the
+landings of A, D and the study.
 
 6 Verification
 ==============
 
-Both cells pass the kit's KLayout DRC deck, Magic and netgen LVS against
-the xschem netlist, the LEF check and the rebuilt-view check in
-`signoff run signoff/pad.toml`, and the kit's KLayout LVS deck
-(tools/klvs.tcl). The planted fault down_contacts_removed, which removes
+All four cells pass the kit's KLayout DRC deck, Magic and netgen LVS
+against the xschem netlist, the LEF check, the rebuilt-view check and
+the check of the supplied klayout-pex netlist in `signoff run
+signoff/pad.toml`, and the kit's KLayout LVS deck (tools/klvs.tcl). The planted fault down_contacts_removed, which removes
 every contact of one N+ segment of the down diode in esd_dual_a, is
 caught by signoff's LVS.
 
 The following were not checked:
 
 - antenna and density rules, which signoff does not run on these cells;
-- wire resistance, because Magic's resistance extraction ends with
-  signal 11 on these diode-only cells, so they are extracted with
-  capacitance only;
-- ESD robustness, current density in the rails and buses, and current
-  spreading, which belong to the current-spreading study;
+- wire resistance in Magic, whose resistance extraction ends with
+  signal 11 on these diode-only cells, so the netlist with resistance
+  comes from klayout-pex (make pex);
+- ESD robustness and current density in the rails and buses. The
+  current-spreading study (doc/current_spreading.rst) gives only the
+  spread of current over the segments;
 - a lost NWell tap, which LVS does not see (the fault
   up_tap_contacts_removed passes LVS and stands as a known miss);
 - abutment with pad_rx and clamp_rc, which are not drawn yet.

@@ -251,14 +251,21 @@ case beol_extract_missing_cell {
 
 case beol_bench_missing_netlist {
     set folder [scratch beol/bench_missing]
-    set result [run $tclsh $bench -netlist $folder/none.spice -dir $folder -parts base]
+    set result [run $tclsh $bench -netlist $folder/none.spice -dir $folder -parts kpex]
     expect_exit $result 1 {no netlist}
 }
 
 case beol_bench_garbled_netlist {
     set folder [scratch beol/bench_garbled]
-    set result [run $tclsh $bench -netlist $cases/beol_caps_garbled.spice -dir $folder -parts base]
+    set result [run $tclsh $bench -netlist $cases/beol_caps_garbled.spice -dir $folder -parts kpex]
     expect_exit $result 1 {garbled line|no subcircuit}
+}
+
+# Magic's netlist has capacitors only, so it must not pass for klayout-pex's.
+case beol_bench_capacitance_only_netlist {
+    set folder [scratch beol/bench_magic]
+    set result [run $tclsh $bench -netlist $cases/beol_magic_cells.spice -dir $folder -parts kpex]
+    expect_exit $result 1 {has no resistor, so it is not the klayout-pex netlist}
 }
 
 case beol_bench_unknown_part {

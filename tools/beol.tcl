@@ -34,8 +34,10 @@ proc beol::spice_number {text} {
 # ----------------------------------------------------------------------
 
 # Returns a dictionary {NET NET} -> farads of every capacitor in the
-# subcircuit CELL of the netlist PATH, the pair in sorted order.
-proc beol::read_caps {path cell} {
+# subcircuit CELL of the netlist PATH, the pair in sorted order.  With
+# FOLD, a node PORT.anything of a netlist with resistance counts as the
+# port PORT, and a capacitor within one port's net is left out.
+proc beol::read_caps {path cell {fold 0}} {
     if {![file isfile $path]} {
         fail "no netlist $path"
     }
@@ -76,6 +78,7 @@ proc beol::read_caps {path cell} {
             if {[lindex $words 1] eq $cell} {
                 set inside 1
                 set found  1
+                set ports  [lrange $words 2 end]
             }
             continue
         }
@@ -104,6 +107,16 @@ proc beol::read_caps {path cell} {
         }
         if {$value < 0} {
             fail "$path: capacitor $name is negative ($text)"
+        }
+        if {$fold} {
+            foreach var {net1 net2} {
+                if {[regexp {^([^.]+)\.} [set $var] -> port] && $port in $ports} {
+                    set $var $port
+                }
+            }
+            if {$net1 eq $net2} {
+                continue
+            }
         }
         set pair [lsort [list $net1 $net2]]
         if {[dict exists $caps $pair]} {

@@ -1,8 +1,8 @@
 # ----------------------------------------------------------------------
-# beol_bench.tcl  BEOL capacitance study of dual-diode styles A and D
+# beol_bench.tcl  BEOL capacitance study of the dual-diode styles
 # ----------------------------------------------------------------------
 #
-# Run by signoff as the bench beol on esd_dual_a and esd_dual_d, or by hand:
+# Run by signoff as the bench beol on esd_dual_a to esd_dual_d, or alone:
 #     tclsh tools/beol_bench.tcl ?-netlist CELLS.spice? ?-dir FOLDER? ?-parts base,feol,...?
 
 source [file join [file dirname [file normalize [info script]]] beol.tcl]
@@ -12,6 +12,7 @@ set python    [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "/opt/ed
 set config    signoff/pad.toml
 set style_a   esd_dual_a
 set style_d   esd_dual_d
+set cut_cells {esd_dual_b esd_dual_c}
 set metals    {Metal2 Metal3 Metal4 Metal5}
 set grounds   {VDD VSS}
 set feol      {Activ.drawing pSD.drawing nSD.drawing NWell.drawing}
@@ -67,17 +68,43 @@ proc shell {args} {
 }
 
 # Extracts CELL from FOLDER/CELL.gds (or build/gds) with signoff's own
-# Magic run and returns the netlist.
+# Magic run and returns the netlist.  pex set empty takes the project's
+# klayout-pex netlist away, so signoff extracts with Magic.
 proc extract {cell name {gds ""}} {
     global config folder
     set out [file join $folder extract $name]
     file delete -force $out
-    set args [list signoff extract $config $cell --to $out --out $out/signoff]
+    set args [list signoff extract $config $cell --to $out --out $out/signoff -D pex=]
     if {$gds ne ""} {
         lappend args -D gds=$gds
     }
     shell {*}$args
     return [file join $out $cell.spice]
+}
+
+# Number of resistor lines in the subcircuit CELL of PATH.
+proc resistors {path cell} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set inside 0
+    set found  0
+    set count  0
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {[lindex $words 0] eq ".subckt" && [lindex $words 1] eq [string tolower $cell]} {
+            set inside 1
+            set found  1
+        } elseif {$inside && [lindex $words 0] eq ".ends"} {
+            set inside 0
+        } elseif {$inside && [string index [lindex $words 0] 0] eq "r"} {
+            incr count
+        }
+    }
+    if {!$found} {
+        error "$path has no subcircuit $cell"
+    }
+    return $count
 }
 
 proc pad_ff {path cell} {
@@ -90,19 +117,19 @@ proc pad_ff {path cell} {
 # ----------------------------------------------------------------------
 
 proc part_base {} {
-    global netlist style_a style_d c_a c_d folder
-    if {$netlist eq ""} {
-        set netlist [file join $folder cells.spice]
-        set handle [open $netlist w]
-        foreach cell [list $style_a $style_d] {
-            set part [open [extract $cell $cell] r]
-            puts $handle [read $part]
-            close $part
-        }
-        close $handle
+    global style_a style_d cut_cells c_a c_d folder magic_netlist
+    # cells.spice in the bench folder is signoff's own netlist, so Magic's
+    # netlist goes to a file of its own
+    set magic_netlist [file join $folder magic_cells.spice]
+    set handle [open $magic_netlist w]
+    foreach cell [list $style_a $style_d {*}$cut_cells] {
+        set part [open [extract $cell $cell] r]
+        puts $handle [read $part]
+        close $part
     }
-    set c_a [pad_ff $netlist $style_a]
-    set c_d [pad_ff $netlist $style_d]
+    close $handle
+    set c_a [pad_ff $magic_netlist $style_a]
+    set c_d [pad_ff $magic_netlist $style_d]
     set reduction [beol::reduction $c_a $c_d]
 
     line "PAD wiring capacitance to VDD and VSS, Magic extraction"
@@ -110,6 +137,9 @@ proc part_base {} {
     figure c_d_ff $c_d
     figure reduction_pct $reduction
     line "reference: the paper's structure D is 30 % below A (its Table V), not a pass mark"
+    foreach cell $cut_cells {
+        figure c_[string index $cell end]_ff [pad_ff $magic_netlist $cell]
+    }
 }
 
 # ----------------------------------------------------------------------
@@ -239,30 +269,37 @@ proc part_eq1 {} {
 # Second extraction with klayout-pex
 # ----------------------------------------------------------------------
 
-# kpex keeps the substrate apart as VSUBS, so it is a third ground net.
+# The signed-off netlist is klayout-pex's, with resistance, and its
+# substrate is VSS.
 proc part_kpex {} {
-    global folder style_a style_d c_a c_d env
-    if {![info exists c_a]} {
-        error "part kpex needs part base"
+    global netlist style_a style_d cut_cells c_a c_d
+    if {$netlist eq ""} {
+        error "part kpex needs the signed-off netlist (SIGNOFF_NETLIST or -netlist)"
     }
-    set env(CIOPAD_KPEX_DIR) [file join $folder kpex]
     set result [dict create]
     foreach cell [list $style_a $style_d] {
-        set gds build/gds/$cell.gds
-        set out [file join $folder kpex $cell.spice]
-        shell bash tools/kpex.sh $gds $cell $out
-        set caps [beol::read_caps $out $cell]
-        dict set result $cell [ff [beol::pad_cap $caps PAD {VDD VSS VSUBS}]]
+        set caps [beol::read_caps $netlist $cell 1]
+        if {[resistors $netlist $cell] == 0} {
+            error "$cell in $netlist has no resistor, so it is not the klayout-pex netlist"
+        }
+        dict set result $cell [ff [beol::pad_cap $caps PAD {VDD VSS}]]
+    }
+    if {![info exists c_a]} {
+        error "part kpex needs part base"
     }
     set k_a [dict get $result $style_a]
     set k_d [dict get $result $style_d]
 
-    line "PAD wiring capacitance to VDD, VSS and VSUBS, klayout-pex 2.5D"
+    line "PAD wiring capacitance to VDD and VSS, klayout-pex 2.5D (signed-off netlist)"
     figure kpex_c_a_ff $k_a
     figure kpex_c_d_ff $k_d
     figure kpex_reduction_pct [beol::reduction $k_a $k_d]
     figure kpex_over_magic_a [expr {$k_a / $c_a}]
     figure kpex_over_magic_d [expr {$k_d / $c_d}]
+    foreach cell $cut_cells {
+        set caps [beol::read_caps $netlist $cell 1]
+        figure kpex_c_[string index $cell end]_ff [ff [beol::pad_cap $caps PAD {VDD VSS}]]
+    }
     foreach {style magic kpex} [list A $c_a $k_a D $c_d $k_d] {
         set ratio [expr {$kpex / $magic}]
         if {abs($ratio - 1.0) > 0.15} {
@@ -295,12 +332,12 @@ proc pad_cap {name args} {
 }
 
 proc part_ac {} {
-    global netlist style_a style_d
-    if {$netlist eq ""} {
+    global magic_netlist style_a style_d
+    if {![info exists magic_netlist]} {
         error "part ac needs part base"
     }
-    set a   [pad_cap $style_a $netlist $style_a]
-    set d   [pad_cap $style_d $netlist $style_d]
+    set a   [pad_cap $style_a $magic_netlist $style_a]
+    set d   [pad_cap $style_d $magic_netlist $style_d]
     set kit [pad_cap kit_pair -kit]
 
     line "PAD capacitance at 1 MHz with PAD at VDD - 0.05 V, wiring and junction"

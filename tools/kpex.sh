@@ -1,15 +1,13 @@
 #!/usr/bin/env bash
 # ----------------------------------------------------------------------
-# kpex.sh  wiring capacitance of a cell by klayout-pex 2.5D
+# kpex.sh  resistance and capacitance extraction by klayout-pex
 # ----------------------------------------------------------------------
 set -euo pipefail
 
-usage="usage: kpex.sh GDS CELL OUTPUT.spice"
+usage="usage: kpex.sh GDS CELL SCHEMATIC OUTPUT.spice"
 
 KPEX_VENV=${KPEX_VENV:-${HOME:?HOME is not set}/.local/share/ciopadslice/kpex}
 KPEX_VERSION=0.6.12
-PINS=(PAD VDD VSS)
-SUBSTRATE=VSUBS
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 kpex=$KPEX_VENV/bin/kpex
@@ -29,16 +27,18 @@ usage_error() {
 # Arguments
 # ----------------------------------------------------------------------
 
-(( $# == 3 )) || usage_error "expected 3 arguments, got $#"
+(( $# == 4 )) || usage_error "expected 4 arguments, got $#"
 gds=$1
 cell=$2
-output=$3
+schematic=$3
+output=$4
 
-[[ $cell =~ ^[A-Za-z_][A-Za-z0-9_]*$ ]] || usage_error "bad cell name \"$cell\""
 [[ -n $output && ! -d $output ]] || usage_error "bad output file \"$output\""
 
 # A failed run must leave no result behind.
 rm -f "$output"
+
+[[ $cell =~ ^[A-Za-z_][A-Za-z0-9_]*$ ]] || usage_error "bad cell name \"$cell\""
 
 [[ -x $kpex ]] || fail "missing tool: kpex (expected $kpex, run tools/install.sh)"
 kpex=$(cd "$(dirname "$kpex")" && pwd)/kpex
@@ -49,6 +49,14 @@ version=$("$kpex" --version 2>&1) || fail "kpex does not answer --version: $vers
 [[ -f $gds ]] || fail "missing GDS: $gds"
 [[ -s $gds ]] || fail "empty GDS: $gds"
 gds=$(cd "$(dirname "$gds")" && pwd)/$(basename "$gds")
+[[ -f $schematic ]] || fail "missing schematic: $schematic"
+[[ -s $schematic ]] || fail "empty schematic: $schematic"
+schematic=$(cd "$(dirname "$schematic")" && pwd)/$(basename "$schematic")
+
+# Checked ahead of the kpex run, which takes minutes.
+python=${PYTHON_EXE:-/opt/eda/bin/python3}
+"$python" -c "import klayout.db" > /dev/null 2>&1 \
+    || fail "missing tool: python with the klayout module ($python)"
 
 mkdir -p "$(dirname "$output")"
 
@@ -72,8 +80,9 @@ status=0
 (cd "$run" && PDK=ihp-sg13g2 COLUMNS=240 "$kpex" extract \
     --pdk ihp-sg13g2 \
     --2.5D \
-    --mode CC \
+    --mode RC \
     --gds "$gds" \
+    --schematic "$schematic" \
     --cell "$cell" \
     --out-dir "$run/out" \
     --cache-lvs false \
@@ -89,124 +98,24 @@ if (( status != 0 )); then
 fi
 
 shopt -s nullglob
-tables=("$run"/out/*__"$cell"/"$cell"_k25d_pex_netlist.csv)
+databases=("$run"/out/*__"$cell"/"$cell".lvsdb.gz)
 netlists=("$run"/out/*__"$cell"/"$cell"_k25d_pex_netlist.spice)
 shopt -u nullglob
-(( ${#tables[@]} == 1 )) || fail "kpex wrote no capacitance table for $cell, see $log"
+(( ${#databases[@]} == 1 )) || fail "kpex wrote no LVS database for $cell, see $log"
 (( ${#netlists[@]} == 1 )) || fail "kpex wrote no netlist for $cell, see $log"
-table=${tables[0]}
+database=${databases[0]}
 netlist=${netlists[0]}
+
+# The schematic is compared, so a layout that differs must not go on.
+grep -q "Netlists match" "$log" || fail "kpex's LVS does not match $cell to $schematic, see $log"
 
 warnings=$(grep -cE '^\[[0-9:]+\] +WARNING' "$log" || true)
 (( warnings == 0 )) || echo "kpex.sh: $warnings kpex warnings for $cell, see $log" >&2
 
 # ----------------------------------------------------------------------
-# Ports
+# Diode segments named by position
 # ----------------------------------------------------------------------
 
-# The pins are the ports kpex named from the layout labels.
-ports=$(awk -v cell="$cell" '
-    { sub(/\r$/, "") }
-    found && /^\+/ { sub(/^\+/, ""); line = line " " $0; next }
-    found { exit }
-    toupper($1) == ".SUBCKT" && $2 == cell { found = 1; line = $0 }
-    END {
-        if (!found) exit 1
-        n = split(line, word, /[ \t]+/)
-        for (i = 3; i <= n; i++) if (word[i] != "" && word[i] !~ /=/) print word[i]
-    }' "$netlist") || fail "no .subckt $cell in $netlist"
-[[ -n $ports ]] || fail "kpex found no pin labels in $cell, see $log"
-
-order=()
-for pin in "${PINS[@]}"; do
-    if grep -qxF "$pin" <<< "$ports"; then
-        order+=("$pin")
-    fi
-done
-while read -r port; do
-    if [[ " ${order[*]} " != *" $port "* ]]; then
-        order+=("$port")
-    fi
-done <<< "$ports"
-
-# ----------------------------------------------------------------------
-# Capacitance table
-# ----------------------------------------------------------------------
-
-# kpex gives one total per net pair in fF, rounded to 1 aF. The pairs are
-# summed anyway, in either order, and pairs that round to zero are left out.
-body=$(mktemp "$run/body.XXXXXX")
-awk -F';' -v order="${order[*]}" -v substrate="$SUBSTRATE" -v table="$table" '
-    function bad(message) {
-        printf "kpex.sh: %s:%d: %s\n", table, NR, message > "/dev/stderr"
-        failed = 1
-        exit 1
-    }
-    function rank(net) {
-        if (net in index_of) return index_of[net]
-        if (net == substrate) return 1000000
-        return 2000000
-    }
-    BEGIN {
-        count = split(order, ports, " ")
-        for (i = 1; i <= count; i++) index_of[ports[i]] = i
-    }
-    { sub(/\r$/, "") }
-    NR == 1 {
-        if ($0 !~ /^Device;Net1;Net2;Capacitance \[fF\];/) bad("unknown header \"" $0 "\"")
-        next
-    }
-    /^[ \t]*$/ { next }
-    {
-        if (NF != 5 || $1 !~ /^C[0-9]+$/ || $5 != "") bad("not a capacitor row \"" $0 "\"")
-        if ($2 !~ /^[^ \t]+$/ || $3 !~ /^[^ \t]+$/) bad("bad net name in \"" $0 "\"")
-        if ($2 == $3) bad("capacitor from a net to itself in \"" $0 "\"")
-        if ($4 !~ /^[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?$/) bad("bad capacitance \"" $4 "\"")
-        first = $2; second = $3
-        if (rank(second) < rank(first) || (rank(second) == rank(first) && second < first)) {
-            first = $3; second = $2
-        }
-        key = first SUBSEP second
-        if (!(key in total)) pairs[++pair_count] = key
-        total[key] += $4
-        if (!(first in index_of) && first != substrate) inner[first] = 1
-        if (!(second in index_of) && second != substrate) inner[second] = 1
-        rows++
-    }
-    END {
-        if (failed) exit 1
-        if (NR == 0) bad("empty table")
-        if (rows == 0) bad("no capacitor rows")
-        for (name in inner) {
-            printf "kpex.sh: net %s is not a pin of the cell\n", name > "/dev/stderr"
-        }
-        written = 0
-        for (i = 1; i <= pair_count; i++) {
-            if (total[pairs[i]] <= 0) continue
-            split(pairs[i], net, SUBSEP)
-            printf "%d %d %s %s %.6g\n", rank(net[1]), rank(net[2]), net[1], net[2], total[pairs[i]] * 1e-15
-            written++
-        }
-        if (written == 0) bad("every capacitance is zero")
-    }' "$table" > "$body" || { rm -f "$body"; fail "cannot use the kpex table of $cell"; }
-
-# ----------------------------------------------------------------------
-# Output
-# ----------------------------------------------------------------------
-
-nodes=("${order[@]}")
-if awk -v substrate="$SUBSTRATE" '$3 == substrate || $4 == substrate { found = 1 } END { exit !found }' "$body"; then
-    nodes+=("$SUBSTRATE")
-fi
-
-partial=$output.partial
-{
-    echo "* $cell, extracted by klayout-pex 2.5D"
-    echo ".subckt $cell ${nodes[*]}"
-    LC_ALL=C sort -k1,1n -k2,2n -k3,3 -k4,4 "$body" | awk '{ printf "C%d %s %s %s\n", NR, $3, $4, $5 }'
-    echo ".ends $cell"
-} > "$partial"
-rm -f "$body"
-mv "$partial" "$output"
-
-echo "kpex.sh: wrote $output ($(grep -c '^C' "$output") capacitors, kpex ${seconds} s)"
+"$python" "$root/tools/pex_names.py" "$database" "$netlist" "$schematic" "$cell" "$output" \
+    || fail "cannot name the devices of $cell"
+echo "kpex.sh: wrote $output (kpex ${seconds} s)"

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# esd_dual.tcl  dual diode generator, metal styles A and D
+# esd_dual.tcl  dual diode generator, metal styles A to D
 # ----------------------------------------------------------------------
 
 source [file join [file dirname [info script]] draw.tcl]
@@ -8,6 +8,7 @@ namespace eval esd_dual {
     variable keys {
         style fingers finger_width segments segment_space anode_width
         cathode_width gap metal_space top_cathode cathode_offset
+        cut cut_gap cut_shift
         bus_width bar_width ring_width well_enclosure well_space pad_bus
     }
     variable top_names {Metal2 2 Metal3 3 Metal4 4 Metal5 5}
@@ -30,6 +31,9 @@ proc esd_dual::defaults {} {
         metal_space    0.21
         top_cathode    Metal5
         cathode_offset {0 0 0 0}
+        cut            {}
+        cut_gap        0
+        cut_shift      0
         bus_width      4.00
         bar_width      1.00
         ring_width     1.00
@@ -67,8 +71,8 @@ proc esd_dual::check {params} {
     }
 
     set style [string toupper [dict get $params style]]
-    if {$style ni {A D}} {
-        fail "style '[dict get $params style]' is not drawn (A or D)"
+    if {$style ni {A B C D}} {
+        fail "style '[dict get $params style]' is not drawn (A, B, C or D)"
     }
 
     foreach key {fingers segments} {
@@ -110,6 +114,9 @@ proc esd_dual::check {params} {
     }
     set levels [expr {[dict get $top_names $top] - 1}]
     set offsets [dict get $params cathode_offset]
+    if {![string is list $offsets]} {
+        fail "cathode_offset '$offsets' is not a list of numbers"
+    }
     if {[llength $offsets] != $levels} {
         fail "cathode_offset has [llength $offsets] values, $top needs $levels (Metal2 up)"
     }
@@ -117,6 +124,32 @@ proc esd_dual::check {params} {
         if {![string is double -strict $offset] || $offset < 0} {
             fail "cathode_offset value '$offset' is not a number of at least 0"
         }
+    }
+
+    # The style letter names the metal stack, so its parameters must agree
+    set offset_sum 0
+    foreach offset $offsets {
+        set offset_sum [expr {$offset_sum + $offset}]
+    }
+    set cut [dict get $params cut]
+    if {![string is list $cut]} {
+        fail "cut '$cut' is not a list of piece lengths"
+    }
+    foreach key {cut_gap cut_shift} {
+        number $params $key
+    }
+    if {$style in {A B C} && $offset_sum > 0} {
+        fail "style $style has no cathode offset, cathode_offset is {$offsets}"
+    }
+    if {$style eq "D" && $offset_sum == 0} {
+        fail "style D needs a cathode offset above zero on some metal"
+    }
+    if {$style in {A D} && ([llength $cut] > 0
+            || [dict get $params cut_gap] != 0 || [dict get $params cut_shift] != 0)} {
+        fail "style $style has full stripes, so cut, cut_gap and cut_shift stay empty and 0"
+    }
+    if {$style in {B C}} {
+        cut_check $params $style
     }
 
     # Cathode metal left on a shared stripe; every level carries a via
@@ -131,6 +164,103 @@ proc esd_dual::check {params} {
         incr level
     }
     return [dict set params style $style]
+}
+
+# ----------------------------------------------------------------------
+# Cut metal of styles B and C
+# ----------------------------------------------------------------------
+
+# cut holds the piece length of the PAD stripe and, if it differs, of the
+# rail stripe.  One PAD piece sits on each segment, so the cut period
+# must equal the segment pitch.
+proc esd_dual::cut_lengths {params} {
+    set cut [dict get $params cut]
+    if {[llength $cut] == 1} {
+        lappend cut [lindex $cut 0]
+    }
+    return $cut
+}
+
+proc esd_dual::cut_check {params style} {
+    set cut [dict get $params cut]
+    if {[llength $cut] < 1 || [llength $cut] > 2} {
+        fail "style $style needs cut as one or two piece lengths, not {$cut}"
+    }
+    foreach value $cut {
+        if {![string is double -strict $value] || $value <= 0} {
+            fail "cut value '$value' is not a length above zero"
+        }
+    }
+    lassign [cut_lengths $params] anode_piece cathode_piece
+    set length [expr {[dict get $params finger_width] / [dict get $params segments]}]
+    set pitch  [expr {$length + [dict get $params segment_space]}]
+    set gap    [dict get $params cut_gap]
+    set shift  [dict get $params cut_shift]
+    set space  [dict get $params metal_space]
+
+    if {abs($anode_piece + $gap - $pitch) > 1e-6} {
+        fail [format "cut %.7g + cut_gap %.7g is not the segment pitch %.7g um" \
+            $anode_piece $gap $pitch]
+    }
+    if {$anode_piece > $length - 0.14 + 1e-9} {
+        fail [format "PAD piece %.3f um leaves no contact inset on a %.3f um segment" \
+            $anode_piece $length]
+    }
+    if {$anode_piece < 0.50 || $cathode_piece < 0.50} {
+        fail "cut pieces {$cut} are under 0.50 um, too short for a contact and a via"
+    }
+    if {$pitch - $cathode_piece < $space - 1e-9} {
+        fail [format "rail pieces %.3f um at pitch %.3f um are closer than metal_space" \
+            $cathode_piece $pitch]
+    }
+    if {$style eq "B" && $shift != 0} {
+        fail "style B keeps its pieces aligned, cut_shift is $shift"
+    }
+    if {$style eq "B" && $cathode_piece != $anode_piece} {
+        fail "style B has equal PAD and rail pieces, cut is {$cut}"
+    }
+    if {$style eq "C" && ($shift <= 0 || $shift >= $pitch)} {
+        fail [format "style C needs cut_shift above 0 and under the pitch %.3f um, not %s" \
+            $pitch $shift]
+    }
+}
+
+# Spans along the stripes, from the bottom of the first segment at y_seg.
+# Rail pieces are clipped to the ladder from y_low to y_high, and a piece
+# that ends near the bus or the bar would leave a sliver, so it is refused.
+proc esd_dual::cut_spans {params y_seg y_low y_high bus_top bar_bottom} {
+    dict with params {}
+    lassign [cut_lengths $params] anode_piece cathode_piece
+    set length [expr {$finger_width / $segments}]
+    set pitch  [expr {$length + $segment_space}]
+
+    set anode {}
+    for {set s 0} {$s < $segments} {incr s} {
+        set middle [expr {$y_seg + $s * $pitch + $length / 2.0}]
+        lappend anode [list [expr {$middle - $anode_piece / 2.0}] [expr {$middle + $anode_piece / 2.0}]]
+    }
+
+    set cathode {}
+    for {set s -1} {$s <= $segments} {incr s} {
+        set middle [expr {$y_seg + $s * $pitch + $length / 2.0 + $cut_shift}]
+        set y1 [expr {max($y_low, $middle - $cathode_piece / 2.0)}]
+        set y2 [expr {min($y_high, $middle + $cathode_piece / 2.0)}]
+        if {$y2 - $y1 < 1e-9} {
+            continue
+        }
+        foreach {edge end} [list $y1 $bus_top $bar_bottom $y2] {
+            set space [expr {$edge - $end}]
+            if {$space > 1e-9 && $space < $metal_space - 1e-9} {
+                fail [format "a rail piece at y %.3f to %.3f um ends %.3f um from the bus or bar" \
+                    $y1 $y2 $space]
+            }
+        }
+        if {$y2 <= $bus_top + 1e-9 || $y1 >= $bar_bottom - 1e-9} {
+            continue
+        }
+        lappend cathode [list $y1 $y2]
+    }
+    return [dict create anode $anode cathode $cathode]
 }
 
 # ----------------------------------------------------------------------
@@ -163,6 +293,16 @@ proc esd_dual::diode {params kind x0 y0} {
     set y_top   [expr {$y_bar + $bar_width}]
     set x1      $x0
     set x2      [expr {$x0 + $width}]
+    set bus_top [expr {$y0 + $bus_width + $ext}]
+    set bar_bottom [expr {$y_bar - $ext}]
+
+    # Styles B and C cut every metal below the top cathode metal
+    set cut_style [expr {[llength $cut] > 0}]
+    if {$cut_style} {
+        set spans [cut_spans $params $y_seg $y0 $y_top $bus_top $bar_bottom]
+        set anode_spans   [dict get $spans anode]
+        set cathode_spans [dict get $spans cathode]
+    }
 
     # rail ladder: rails, bottom bus and top bar in one Activ shape
     set rails {}
@@ -181,29 +321,46 @@ proc esd_dual::diode {params kind x0 y0} {
     }
 
     # Metal1 cathode: ladder grown into the gaps, outer edges flush
+    set rail_spans [list [list $y0 $y_top]]
+    if {$cut_style} {
+        set rail_spans $cathode_spans
+    }
     set cathode_m1 {}
     foreach rail $rails {
         lassign $rail rx1 rx2
         set mx1 [expr {$rx1 == $x1 ? $rx1 : $rx1 - $ext}]
         set mx2 [expr {$rx2 == $x2 ? $rx2 : $rx2 + $ext}]
-        lappend cathode_m1 [list $mx1 $y0 $mx2 $y_top]
+        foreach rail_span $rail_spans {
+            lappend cathode_m1 [list $mx1 [lindex $rail_span 0] $mx2 [lindex $rail_span 1]]
+        }
     }
-    lappend cathode_m1 [list $x1 $y0 $x2 [expr {$y0 + $bus_width + $ext}]]
-    lappend cathode_m1 [list $x1 [expr {$y_bar - $ext}] $x2 $y_top]
+    lappend cathode_m1 [list $x1 $y0 $x2 $bus_top]
+    lappend cathode_m1 [list $x1 $bar_bottom $x2 $y_top]
     foreach box $cathode_m1 {
         draw::rect metal1 {*}$box
     }
 
-    # Metal1 anode stripes
+    # Metal1 anode stripes, or one piece on each segment
     set anode_y1 [expr {$y_seg - $ext}]
     set anode_y2 [expr {$y_seg + $span + $ext}]
+    set pad_spans [list [list $anode_y1 $anode_y2]]
+    if {$cut_style} {
+        set pad_spans $anode_spans
+    }
+    set anode_pieces {}
     foreach anode $anodes {
         lassign $anode ax1 ax2
-        draw::rect metal1 [expr {$ax1 - $ext}] $anode_y1 [expr {$ax2 + $ext}] $anode_y2
+        foreach pad_span $pad_spans {
+            lassign $pad_span py1 py2
+            set box [list [expr {$ax1 - $ext}] $py1 [expr {$ax2 + $ext}] $py2]
+            lappend anode_pieces $box
+            draw::rect metal1 {*}$box
+        }
     }
 
     # Upper cathode metal, pulled back by each level's offset
     set level 2
+    set top_level [expr {1 + [llength $cathode_offset]}]
     set cathode_boxes [dict create 1 $cathode_m1]
     foreach offset $cathode_offset {
         set boxes {}
@@ -211,7 +368,13 @@ proc esd_dual::diode {params kind x0 y0} {
             lassign $rail rx1 rx2
             set mx1 [expr {$rx1 == $x1 ? $rx1 : $rx1 - $ext + $offset}]
             set mx2 [expr {$rx2 == $x2 ? $rx2 : $rx2 + $ext - $offset}]
-            lappend boxes [list $mx1 $y0 $mx2 [expr {$y_top - $offset}]]
+            if {$cut_style && $level < $top_level} {
+                foreach rail_span $rail_spans {
+                    lappend boxes [list $mx1 [lindex $rail_span 0] $mx2 [lindex $rail_span 1]]
+                }
+            } else {
+                lappend boxes [list $mx1 $y0 $mx2 [expr {$y_top - $offset}]]
+            }
         }
         lappend boxes [list $x1 $y0 $x2 [expr {$y0 + $bus_width + $ext - $offset}]]
         foreach box $boxes {
@@ -220,9 +383,9 @@ proc esd_dual::diode {params kind x0 y0} {
         dict set cathode_boxes $level $boxes
         incr level
     }
-    set top_level [expr {$level - 1}]
 
-    # Anode stacks run up past the top bar to the PAD bus
+    # Anode stacks run up past the top bar to the PAD bus.  In styles B
+    # and C only the top level does, and the levels below are pieces.
     set pad_y1 [expr {$y_top + $metal_space}]
     set anode_boxes {}
     foreach anode $anodes {
@@ -230,24 +393,53 @@ proc esd_dual::diode {params kind x0 y0} {
         set box [list [expr {$ax1 - $ext}] $anode_y1 [expr {$ax2 + $ext}] $pad_y1]
         lappend anode_boxes $box
         for {set level 2} {$level <= $top_level} {incr level} {
+            if {$cut_style && $level < $top_level} {
+                continue
+            }
             draw::rect [draw::metal $level] {*}$box
         }
     }
+    if {$cut_style} {
+        foreach piece $anode_pieces {
+            for {set level 2} {$level < $top_level} {incr level} {
+                draw::rect [draw::metal $level] {*}$piece
+            }
+        }
+    }
 
-    # FEOL devices and contacts, one Activ island per segment
+    # FEOL devices and contacts, one Activ island per segment.  Cut
+    # styles keep contacts only under their Metal1 pieces.
     foreach anode $anodes {
         lassign $anode ax1 ax2
         for {set s 0} {$s < $segments} {incr s} {
             set sy [expr {$y_seg + $s * ($length + $segment_space)}]
             draw::rect $anode_type $ax1 $sy $ax2 [expr {$sy + $length}]
-            draw::rect $anode_cont [expr {$ax1 + 0.07}] [expr {$sy + 0.07}] \
-                [expr {$ax2 - 0.07}] [expr {$sy + $length - 0.07}]
+            set cy1 [expr {$sy + 0.07}]
+            set cy2 [expr {$sy + $length - 0.07}]
+            if {$cut_style} {
+                lassign [lindex $anode_spans $s] cy1 cy2
+            }
+            draw::rect $anode_cont [expr {$ax1 + 0.07}] $cy1 [expr {$ax2 - 0.07}] $cy2
         }
+    }
+    # Contact areas of a rail piece stay 0.4 um from those of the bus and
+    # the bar, because Magic cuts each area on its own grid.
+    set contact_low  [expr {$y0 + 0.07}]
+    set contact_high [expr {$y_top - 0.07}]
+    if {$cut_style} {
+        set contact_low  [expr {$y0 + $bus_width - 0.07 + 0.40}]
+        set contact_high [expr {$y_bar + 0.07 - 0.40}]
     }
     foreach rail $rails {
         lassign $rail rx1 rx2
-        draw::rect $rail_cont [expr {$rx1 + 0.07}] [expr {$y0 + 0.07}] \
-            [expr {$rx2 - 0.07}] [expr {$y_top - 0.07}]
+        foreach rail_span $rail_spans {
+            lassign $rail_span ry1 ry2
+            set cy1 [expr {max($ry1, $contact_low)}]
+            set cy2 [expr {min($ry2, $contact_high)}]
+            if {$cy2 - $cy1 >= 0.30} {
+                draw::rect $rail_cont [expr {$rx1 + 0.07}] $cy1 [expr {$rx2 - 0.07}] $cy2
+            }
+        }
     }
     draw::rect $rail_cont [expr {$x1 + 0.07}] [expr {$y0 + 0.07}] \
         [expr {$x2 - 0.07}] [expr {$y0 + $bus_width - 0.07}]
@@ -266,6 +458,12 @@ proc esd_dual::diode {params kind x0 y0} {
                     }
                 }
             }
+        }
+        if {$cut_style} {
+            foreach piece $anode_pieces {
+                draw::via $level {*}$piece
+            }
+            continue
         }
         foreach box $anode_boxes {
             lassign $box bx1 by1 bx2 by2

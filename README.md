@@ -11,6 +11,8 @@ The cells in this release are listed below.
 | Cell       | Function                                |
 |------------|-----------------------------------------|
 | esd_dual_a | ESD dual diode, full metal stripes (style A) |
+| esd_dual_b | ESD dual diode, Metal1 to Metal4 cut into aligned pieces (style B) |
+| esd_dual_c | ESD dual diode, cut pieces with the rail pieces shifted (style C) |
 | esd_dual_d | ESD dual diode, tapered upper cathodes (style D) |
 
 ## 2 Build and Test
@@ -19,10 +21,10 @@ Two commands set up and run everything on a fresh machine. They are run from the
 
 | Command     | Action                                                                       |
 |-------------|------------------------------------------------------------------------------|
-| `make`      | Installs what is missing (`tools/install.sh`), then builds the SPICE, GDS and LEF views |
+| `make`      | Installs what is missing (`tools/install.sh`), then builds the SPICE, GDS and LEF views and the klayout-pex netlists |
 | `make test` | Runs `make`, the tests, the kit's KLayout LVS, the layer check and `signoff run signoff/pad.toml` |
 
-Views are written to build/ and are never committed. `make lef-commit` copies the built LEF abstracts into lef/. CI runs `.ci/run`, which calls the same targets under a one-hour limit and prints the pending list at the end.
+Views are written to build/ and are never committed. Magic's resistance extraction fails on the diode cells, so `make pex` writes their netlists with resistance and capacitance by klayout-pex (tools/kpex.sh), and signoff signs off those netlists. `make lef-commit` copies the built LEF abstracts into lef/. CI runs `.ci/run`, which calls the same targets under a one-hour limit and prints the pending list at the end.
 
 ## 3 Tools
 
@@ -55,7 +57,7 @@ The installer also makes `$HOME/.xschem`, because parallel xschem batch runs can
 
 A cell is signed off only when the last line printed by `signoff run signoff/pad.toml` is `SIGNOFF PASS`. A last line of `SIGNOFF OPEN` means that every remaining failure is on the pending list in signoff/pending. Any other ending is a failure.
 
-The BEOL capacitance study is the bench beol of signoff/pad.toml, so it runs inside `signoff run` and nowhere else. On the study's landing it gave a PAD wiring capacitance of 414.1 fF for esd_dual_a and 149.0 fF for esd_dual_d (doc/beol_study.rst).
+The BEOL capacitance study is the bench beol of signoff/pad.toml, so it runs inside `signoff run` and nowhere else. On the study's landing it gave a PAD wiring capacitance of 414.1 fF for esd_dual_a and 149.0 fF for esd_dual_d (doc/beol_study.rst). The current-spreading study is the bench tlp in the same way (doc/current_spreading.rst).
 
 ## 5 Repository Layout
 
@@ -73,4 +75,4 @@ The repository is organized as follows.
 | tests/cases/    | Test inputs written for this project                   |
 | tests/fixtures/ | Test inputs taken from elsewhere                       |
 | tests/faults/   | Deliberate test bug patches, planted by signoff in a copy |
-| doc/            | Datasheet (esd_dual.rst), BEOL capacitance study (beol_study.rst) and review table (design_review.rst) |
+| doc/            | Datasheet (esd_dual.rst), BEOL capacitance study (beol_study.rst), current-spreading study (current_spreading.rst) and review table (design_review.rst) |
