@@ -71,7 +71,7 @@ The findings are listed in the following table. Severity is blocker (the part ca
      - CI budget. Benches run once per corner (x3), studies run in tests and again in signoff, and LVS, faults and rate runs were not counted, so the sum passed 60 minutes.
      - major
      - Partly fixed. .ci/run prints the measured time of each step, and studies run only inside signoff as benches. The capacitance bench carries no_corners, which only excuses figures that are equal at every corner, so signoff still runs it at tt, ss and ff and once more under the fault d_cathode_pulled_back. The measured budget replaces the estimate as studies land.
-     - The CI log of each landing. At the landing of the dual diodes, .ci/run on a clean clone took 20 s to install, 2 s to build and 51 s for make test. At the landing of the BEOL study, on a clean clone limited to 2 cores (taskset -c 0,1), it took 22 s to install, 2 s to build and 241 s for make test, of which signoff's spec check took 75 s and its faults 102 s.
+     - The CI log of each landing. At the landing of the dual diodes, .ci/run on a clean clone took 20 s to install, 2 s to build and 51 s for make test. At the landing of the BEOL study, on a clean clone limited to 2 cores (taskset -c 0,1), it took 22 s to install, 2 s to build and 241 s for make test, of which signoff's spec check took 75 s and its faults 102 s. At the landing of styles B and C and the current-spreading study, on a clean clone limited to 2 cores, it took 29 s to install, 568 s to build (mostly the four klayout-pex runs) and 1255 s for make test, of which signoff's spec check took 849 s and its faults 322 s, 30.9 min in all.
 
 2 Second review
 ===============
@@ -150,7 +150,7 @@ Magic's resistance extraction fails on the diode cells, so the current-spreading
    * - P1
      - CI time. Four kpex runs of 1.5 to 3.5 min each and a pulse bench at three corners were not in the budget.
      - major
-     - make pex runs two cells at a time, and the bench uses the KLU solver. The measured time is recorded in R10.
+     - make pex runs two cells at a time, and the bench uses the KLU solver. The measured time is recorded in R10 (30.9 min for .ci/run on 2 cores).
      - The CI log of the landing (R10)
    * - P2
      - signoff's check wants the supplied netlist to hold at least half of Magic's capacitance. kpex reads 46 % (A) and 33 % (D) below Magic on the PAD net, so a kpex that was wrong by a factor of 2 could still pass.
