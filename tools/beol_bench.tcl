@@ -6,6 +6,7 @@
 #     tclsh tools/beol_bench.tcl ?-netlist CELLS.spice? ?-dir FOLDER? ?-parts base,feol,...?
 
 source [file join [file dirname [file normalize [info script]]] beol.tcl]
+source [file join [file dirname [file normalize [info script]]] tlp.tcl]
 
 set kit       [file join [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}] ihp-sg13g2]
 set python    [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "/opt/eda/bin/python3"}]
@@ -84,27 +85,8 @@ proc extract {cell name {gds ""}} {
 
 # Number of resistor lines in the subcircuit CELL of PATH.
 proc resistors {path cell} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    set inside 0
-    set found  0
-    set count  0
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} [string tolower $line]]
-        if {[lindex $words 0] eq ".subckt" && [lindex $words 1] eq [string tolower $cell]} {
-            set inside 1
-            set found  1
-        } elseif {$inside && [lindex $words 0] eq ".ends"} {
-            set inside 0
-        } elseif {$inside && [string index [lindex $words 0] 0] eq "r"} {
-            incr count
-        }
-    }
-    if {!$found} {
-        error "$path has no subcircuit $cell"
-    }
-    return $count
+    set lines [dict get [tlp::read_subckt $path $cell] lines]
+    return [llength [lsearch -all -regexp $lines {^[Rr]}]]
 }
 
 proc pad_ff {path cell} {

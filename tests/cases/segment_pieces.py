@@ -7,30 +7,14 @@ import sys
 
 import klayout.db as db
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "tools"))
+from gds_layers import LayoutError, read_layout  # noqa: E402
+
 ACTIV  = (1, 0)
 CONT   = (6, 0)
 DIODE  = (99, 31)
 METALS = [("Metal1", (8, 0)), ("Metal2", (10, 0)), ("Metal3", (30, 0)),
           ("Metal4", (50, 0)), ("Metal5", (67, 0))]
-
-
-class LayoutError(Exception):
-    pass
-
-
-def read_top(path):
-    if not os.path.isfile(path):
-        raise LayoutError(f"{path}: no such file")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except Exception as error:
-        message = str(error).strip().splitlines()[0] if str(error).strip() else type(error).__name__
-        raise LayoutError(f"{path}: cannot read: {message}")
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise LayoutError(f"{path}: {len(tops)} top cells, expected one")
-    return layout, tops[0]
 
 
 def region(layout, top, key):
@@ -48,7 +32,7 @@ def region(layout, top, key):
 # contacts inside it, contacts of it not under Metal1), then one line per
 # metal with the pieces over islands and the most islands under one piece.
 def measure(path):
-    layout, top = read_top(path)
+    layout, top = read_layout(path)
     islands = region(layout, top, ACTIV).merged().overlapping(region(layout, top, DIODE).merged())
     if islands.is_empty():
         raise LayoutError(f"{path}: no Activ island under Recog.diode (99/31)")
