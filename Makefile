@@ -82,9 +82,10 @@ tests: views
 klvs: $(SPICE) $(GDS)
 	tclsh tools/klvs.tcl $(CELLS)
 
-# The dual-diode styles share their FEOL and differ only in metal.
+# The dual-diode styles share their FEOL and differ only in metal, and
+# each keeps its layers inside its boundary.
 layers: $(GDS)
-	tclsh tools/layers.tcl -equal "Activ pSD nSD NWell" $(PAD_CELLS)
+	tclsh tools/layers.tcl -inside prBoundary.boundary -equal "Activ pSD nSD NWell" $(PAD_CELLS)
 
 signoff: views
 	signoff run signoff/pad.toml

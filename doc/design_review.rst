@@ -198,12 +198,47 @@ Magic's resistance extraction fails on the diode cells, so the current-spreading
      - The solver is stated in the study, and one pulse is compared with the default solver.
      - doc/current_spreading.rst, section 3
 
-4 Points that held
+4 Review of the first landing
+=============================
+
+The first landing of esd_dual_a and esd_dual_d was run from a clean clone, its layout was measured on the built GDS, and a draw of 16 one-fault mutants (seed 20261222) was run through the kit's KLayout LVS deck. This gave the findings in the following table. The two mutants of L3 and L4 were made again on the present layout in a scratch copy and run with ``signoff run signoff/pad.toml --only drc,lvs`` and tools/klvs.tcl. Those runs are not part of CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The Metal5 VDD and VSS buses of esd_dual_d came from the pin rectangles (y = 0 to 6.0 um) and ended 0.355 um below every PAD stripe, where D's Metal5 offset asks for 1.71 um.
+     - major
+     - The outlet to the pins keeps the top cathode metal's pull-back, so D's pins end at y = 4.675 um. This went in with the BEOL study.
+     - tests/test_beol_geometry.tcl measures the least PAD-to-rail space of D on the built GDS, corners included, as 1.71 um on Metal5 for VDD and VSS, and a copy with the VDD Metal5 moved 5 nm towards the PAD bus fails at 1.705 um.
+   * - L2
+     - pSD reached 0.03 um past the boundary on the left, bottom and right of every cell, where a neighbour may hold nSD.
+     - major
+     - The drawing sits 0.03 um inside the boundary, the pSD grow of Magic's output rules, and the boundary grew to 34.66 x 55.44 um.
+     - ``make layers`` (tools/layers.tcl -inside prBoundary.boundary) and tests/test_layers.tcl, with a case just outside on each edge and a copy of esd_dual_a with one pSD shape moved 5 nm out. On the build before the fix the check reported pSD 0.030 um past the left, bottom and right edges of esd_dual_a and esd_dual_d.
+   * - L3
+     - 253 tap contacts removed over 8.6 um of the up diode's outer rail passed LVS, the mechanism of the known miss of section 6. Made again here, the same 8.6 um removes 264 contacts.
+     - minor
+     - None. Both LVS runs match the mutant. signoff's DRC fails it with three Cnt.b errors at the top bar, only because Magic cuts the contacts left above the gap on a new grid. With the same 264 contacts deleted in the GDS, DRC and both LVS runs pass.
+     - Listed with the known miss, pad:faults:up_tap_contacts_removed in signoff/pending.
+   * - L4
+     - The whole Metal2 stripe of that rail deleted. Metal1 and Metal3 still join the rail to the VDD bus, so LVS passes.
+     - minor
+     - None. Deleted in the GDS with its vias left, signoff's DRC fails it with 752 M2.c1 and 752 V2.c1 errors, so signoff's drc catches that case. Erased in the layout script, Magic removes the 752 Via1 and 752 Via2 cuts as well, and DRC, signoff's LVS and the kit's deck all pass. No check sees that case.
+     - The runs of this section. Named in the datasheet's list of what is not checked.
+
+5 Points that held
 ==================
 
 The review also found that rx_term gives 93.8 to 106 ohm differential over the rppd corners, that cml2cmos works from the CML common mode and that every corner is one that signoff accepts. The 60 um pad opening meets the pad rules, the Metal5 track spacing meets the metal rules, and removing the contacts of a down-diode N+ finger makes LVS fail.
 
-5 Known miss
+6 Known miss
 ============
 
 On the up diode the rail side is the NWell, which is one net for every finger. A tap stripe that loses its contacts is therefore no open for LVS, and the extraction gives the well no resistance, so the current ratio cannot see it either.

@@ -54,19 +54,25 @@ the lower left corner of the cell.
    * - PAD
      - signal
      - TopMetal2 (Metal5 below it)
-     - 4.355 51.410 28.245 55.410
+     - 4.385 51.440 28.275 55.440
    * - VDD
      - power
      - Metal5
-     - 16.800 0.000 32.600 6.000 (D: top at 4.645)
+     - 16.830 0.000 32.630 6.030 (D: top at 4.675)
    * - VSS
      - ground
      - Metal5
-     - 0.000 0.000 15.800 6.000 (D: top at 4.645)
+     - 0.030 0.000 15.830 6.030 (D: top at 4.675)
 
 B and C have the pins of A. All four cells are LEF blocks (CLASS
 BLOCK) with their wells tied inside. Their abstracts are
 lef/esd_dual_a.lef to lef/esd_dual_d.lef.
+
+Every layer lies inside the cell boundary (prBoundary), so a cell can be
+placed against a neighbour that holds nSD or other implants at its edge.
+Magic grows pSD 0.03 um past P+ Activ, so the ring and the outer rails
+are drawn 0.03 um inside the left, bottom and right edges, and pSD ends
+on the boundary. The VDD and VSS pins run down to the bottom edge.
 
 3 Parameters
 ============
@@ -197,7 +203,7 @@ The offsets also pull the rail bus, the rail ends and the Metal5 outlet
 to the VDD and VSS pins back from the PAD stack by the same amount, so
 D's pins are lower than A's. The architecture asked for the D cathode to be
 widened outward to keep its cross-section. That is not done, because a
-shared rail has no outward side and the outer rails lie on the cell
+shared rail has no outward side and the outer rails lie at the cell
 edge, so each offset narrows the rail metal of D on that level.
 
 B and C keep the A space of 0.21 um wherever a PAD piece faces a rail
@@ -232,7 +238,11 @@ ladder, so the lowest and highest rail pieces of C are shorter than
 ==================
 
 The drawn figures below come from `make layers` (tools/layers.tcl, merged
-GDS areas) and `signoff run signoff/pad.toml`.
+GDS areas) and `signoff run signoff/pad.toml`. The cell size, the
+boundary area and the area figure come from the runs made after the
+drawing was moved 0.03 um inside the boundary. In those runs the wiring
+capacitance of each cell and the BEOL study's reduction and taper gains
+came out as before, to the digits printed here.
 
 .. list-table::
    :header-rows: 1
@@ -244,16 +254,16 @@ GDS areas) and `signoff run signoff/pad.toml`.
      - esd_dual_d
      - Source
    * - cell size (um)
-     - 34.60 x 55.41
-     - 34.60 x 55.41
-     - 34.60 x 55.41
-     - 34.60 x 55.41
+     - 34.66 x 55.44
+     - 34.66 x 55.44
+     - 34.66 x 55.44
+     - 34.66 x 55.44
      - LEF SIZE, prBoundary
    * - prBoundary area (um2)
-     - 1917.186
-     - 1917.186
-     - 1917.186
-     - 1917.186
+     - 1921.550
+     - 1921.550
+     - 1921.550
+     - 1921.550
      - make layers
    * - area figure (um2)
      - 1921.6
@@ -327,6 +337,14 @@ signoff/pad.toml`, and the kit's KLayout LVS deck (tools/klvs.tcl). The planted 
 every contact of one N+ segment of the down diode in esd_dual_a, is
 caught by signoff's LVS.
 
+`make layers` also checks that every layer of each cell, labels
+included, lies inside its prBoundary, and tests/test_layers.tcl shows
+that a copy of esd_dual_a with one pSD shape moved 5 nm out fails on
+that edge. tests/test_beol_geometry.tcl measures the least PAD-to-rail
+space on each metal of the built GDS, corners included. In esd_dual_d it
+is 0.21, 0.71, 1.21, 1.71 and 1.71 um on Metal1 to Metal5, and a copy
+with the Metal5 VDD metal moved 5 nm towards the PAD bus fails.
+
 The following were not checked:
 
 - antenna and density rules, which signoff does not run on these cells;
@@ -338,4 +356,7 @@ The following were not checked:
   spread of current over the segments;
 - a lost NWell tap, which LVS does not see (the fault
   up_tap_contacts_removed passes LVS and stands as a known miss);
+- a rail stripe that loses its Metal2 together with its Via1 and Via2,
+  which passes DRC and both LVS runs, because Metal1 and Metal3 still
+  join the rail to the bus (Design Review, section 4);
 - abutment with pad_rx and clamp_rc, which are not drawn yet.

@@ -94,8 +94,8 @@ case beol_geometry_build {
 
 case beol_geometry_cells {
     expect_exit [run $python_exe $generator $cases] 0
-    foreach cell {near_long far_long tie limit shield both apart no_pad no_vss short
-                  via_stack two_tops} {
+    foreach cell {near_long left_near far_long tie limit shield both apart no_pad no_vss short
+                  corner via_stack two_tops} {
         assert {[file size $cases/$cell.gds] > 0} "no $cases/$cell.gds"
     }
 }
@@ -232,6 +232,89 @@ case beol_geometry_cathode_off_metal {
 
 case beol_geometry_pad_as_cathode {
     expect_exit [geometry --facing --cathode PAD $cases/both.gds] 2 {PAD is both the pad and a cathode net}
+}
+
+# ----------------------------------------------------------------------
+# Least space
+# ----------------------------------------------------------------------
+
+# Fails unless every cathode metal of CELL keeps at least its drawn space
+# from every PAD shape, corners included.
+proc check_least {cell gds} {
+    set params [cell_params $cell]
+    set result [geometry --space $gds]
+    expect_exit $result 0 {^metal net least_um$}
+    foreach metal $::metals {
+        foreach net {VDD VSS} {
+            if {![regexp -line "^$metal $net (\\S+)\$" [dict get $result output] -> least]} {
+                error "no $metal $net line"
+            }
+            set expected [expected_spacing $params $metal]
+            if {$least ne "none" && $least < $expected - 1e-6} {
+                error "$metal $net least space $least um, under $expected um"
+            }
+        }
+    }
+}
+
+case beol_geometry_space_a {
+    check_least esd_dual_a $gds_a
+}
+
+case beol_geometry_space_d {
+    check_least esd_dual_d $gds_d
+    set result [geometry --space --metal Metal5 $gds_d]
+    expect_exit $result 0 {^Metal5 VDD 1\.710$}
+    expect_exit $result 0 {^Metal5 VSS 1\.710$}
+}
+
+# The VDD Metal5 of D moved 5 nm towards the PAD bus
+expect_fail beol_geometry_space_d_moved {
+    set moved [file join $folder moved_d.gds]
+    set mover [file join $test::root tests cases moved_shape.py]
+    expect_exit [run $python_exe $mover $gds_d $moved 67/0 top 5 24.73 3.0] 0
+    check_least esd_dual_d $moved
+} {^Metal5 VDD least space 1\.705 um, under 1\.71 um$}
+
+# The corner is 0.5 um away, and no edge faces it.
+case beol_geometry_space_corner {
+    set result [geometry --space --metal Metal1 --cathode VDD $cases/corner.gds]
+    expect_exit $result 0 {^Metal1 VDD 0\.500$}
+    set result [geometry --facing --metal Metal1 --cathode VDD $cases/corner.gds]
+    expect_exit $result 1 {no Metal1 edges of PAD face VDD}
+}
+
+case beol_geometry_space_right_near {
+    set result [geometry --space --metal Metal1 --cathode VDD $cases/near_long.gds]
+    expect_exit $result 0 {^Metal1 VDD 0\.300$}
+}
+
+case beol_geometry_space_left_near {
+    set result [geometry --space --metal Metal1 --cathode VDD $cases/left_near.gds]
+    expect_exit $result 0 {^Metal1 VDD 0\.300$}
+}
+
+case beol_geometry_space_none {
+    set result [geometry --space --metal Metal1 $cases/apart.gds]
+    expect_exit $result 0 {^Metal1 VDD none$}
+    expect_exit $result 0 {^Metal1 VSS 0\.400$}
+}
+
+case beol_geometry_space_search_limit {
+    set result [geometry --space --metal Metal1 --cathode VDD --search 1.0 $cases/limit.gds]
+    expect_exit $result 0 {^Metal1 VDD none$}
+    set result [geometry --space --metal Metal1 --cathode VDD --search 1.005 $cases/limit.gds]
+    expect_exit $result 0 {^Metal1 VDD 1\.000$}
+}
+
+case beol_geometry_space_off_metal {
+    set result [geometry --space --metal Metal2 $cases/both.gds]
+    expect_exit $result 1 {^beol_geometry: both: PAD has no Metal2 shapes$}
+}
+
+case beol_geometry_space_short {
+    set result [geometry --space --metal Metal1 $cases/short.gds]
+    expect_exit $result 1 {^beol_geometry: short: labels PAD and VSS are on one net$}
 }
 
 # ----------------------------------------------------------------------

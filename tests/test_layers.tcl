@@ -47,7 +47,8 @@ proc layers_with {python args} {
 case layers_cells {
     expect_exit [run $python_exe $generator $gds_folder] 0
     foreach cell {equal_a equal_d step_base step_wide step_moved shape_wide shape_tall
-                  nested_d fine_grid nbulay unlisted} {
+                  nested_d fine_grid nbulay unlisted inside_edge inside_left inside_bottom
+                  inside_right inside_top inside_both inside_none inside_two inside_text} {
         assert {[file size $gds_folder/$cell.gds] > 0} "no $gds_folder/$cell.gds"
     }
 }
@@ -162,6 +163,83 @@ case layers_unlisted {
 }
 
 # ----------------------------------------------------------------------
+# Boundary
+# ----------------------------------------------------------------------
+
+proc inside {args} {
+    layers -inside prBoundary.boundary {*}$args
+}
+
+case layers_inside_edge {
+    set result [inside inside_edge]
+    expect_exit $result 0 {^layers inside_edge: every layer inside prBoundary\.boundary$}
+    expect_exit $result 0 {^layers: pass$}
+}
+
+foreach side {left bottom right top} {
+    case layers_inside_$side [string map [list SIDE $side] {
+        set result [inside inside_SIDE]
+        expect_exit $result 1 {^layers inside_SIDE: FAIL Activ\.drawing reaches 0\.005000 um past the SIDE edge of prBoundary\.boundary$}
+        expect_exit $result 1 {^layers: FAIL, problems: 1$}
+    }]
+}
+
+# Two layers out on two sides give two problems.
+case layers_inside_both {
+    set result [inside inside_both]
+    expect_exit $result 1 {^layers inside_both: FAIL Activ\.drawing reaches 0\.005000 um past the left edge}
+    expect_exit $result 1 {^layers inside_both: FAIL pSD\.drawing reaches 0\.010000 um past the top edge}
+    expect_exit $result 1 {^layers: FAIL, problems: 2$}
+}
+
+case layers_inside_text {
+    set result [inside inside_text]
+    expect_exit $result 1 {^layers inside_text: FAIL Metal1\.text reaches 0\.005000 um past the right edge}
+}
+
+case layers_inside_none {
+    expect_exit [inside inside_none] 1 {^layers inside_none: FAIL no prBoundary\.boundary shape$}
+}
+
+case layers_inside_two {
+    expect_exit [inside inside_two] 1 {^layers inside_two: FAIL prBoundary\.boundary is no single rectangle: 30\.000000 um2}
+}
+
+case layers_inside_missing_gds {
+    expect_exit [inside absent] 1 {^layers absent: FAIL boundary not checked, no layer list$}
+}
+
+case layers_inside_unknown_layer {
+    expect_exit [layers -inside prBoundary.nothing inside_edge] 2 {no layer prBoundary\.nothing in the kit's layer table}
+}
+
+# The built dual diodes pass, and a copy with the pSD shape nearest each
+# edge moved 5 nm outwards fails on that edge alone.
+case layers_inside_cells {
+    set cells {esd_dual_a esd_dual_b esd_dual_c esd_dual_d}
+    foreach cell $cells {
+        file copy -force [file join $test::root build gds $cell.gds] $gds_folder
+    }
+    set result [inside {*}$cells]
+    foreach cell $cells {
+        expect_exit $result 0 "^layers $cell: every layer inside prBoundary\\.boundary\$"
+    }
+}
+
+case layers_inside_cells_moved {
+    set mover [file join $test::root tests cases moved_shape.py]
+    set source [file join $test::root build gds esd_dual_a.gds]
+    foreach side {left bottom right} {
+        set moved [file join $folder moved_$side]
+        file mkdir $moved/build/gds
+        expect_exit [run $python_exe $mover $source $moved/build/gds/esd_dual_a.gds 14/0 $side 5] 0
+        set result [run -dir $moved $tclsh $layers_tool -inside prBoundary.boundary esd_dual_a]
+        expect_exit $result 1 "^layers esd_dual_a: FAIL pSD\\.drawing reaches 0\\.005000 um past the $side edge of prBoundary\\.boundary\$"
+        expect_exit $result 1 {^layers: FAIL, problems: 1$}
+    }
+}
+
+# ----------------------------------------------------------------------
 # Missing and garbled inputs
 # ----------------------------------------------------------------------
 
@@ -200,6 +278,11 @@ case layers_xor_other_grid {
 case layers_xor_missing_gds {
     set result [run -dir $gds_folder $python_exe $gds_layers --xor equal_a.gds absent.gds 1/0]
     expect_exit $result 1 {^gds_layers: absent\.gds: no such file$}
+}
+
+case layers_xor_box {
+    set result [run -dir $gds_folder $python_exe $gds_layers --xor --box equal_a.gds equal_d.gds 1/0]
+    expect_exit $result 2 {--xor excludes --table and --box}
 }
 
 case layers_xor_bad_layer {

@@ -191,6 +191,34 @@ def facing_lines(nets, metals, pad_name, cathode_names, search_um, dbu):
 
 
 # ----------------------------------------------------------------------
+# Least space
+# ----------------------------------------------------------------------
+
+# Corners count as well as facing edges, and no other metal shields.
+def least_space(pad, cathode, search):
+    pairs = pad.separation_check(cathode, search, False, db.Metrics.Euclidian)
+    distances = [pair.distance() for pair in pairs.each()]
+    return min(distances) if distances else None
+
+
+def space_lines(nets, metals, pad_name, cathode_names, search_um, dbu):
+    search = int(round(search_um / dbu))
+    lines = ["metal net least_um"]
+    for metal in metals:
+        pad = nets.region(pad_name, metal)
+        if pad.is_empty():
+            raise GeometryError(f"{nets.cell.name}: {pad_name} has no {metal} shapes")
+        for cathode_name in cathode_names:
+            cathode = nets.region(cathode_name, metal)
+            if cathode.is_empty():
+                raise GeometryError(f"{nets.cell.name}: {cathode_name} has no {metal} shapes")
+            least = least_space(pad, cathode, search)
+            value = "none" if least is None else f"{least * dbu:.3f}"
+            lines.append(f"{metal} {cathode_name} {value}")
+    return lines
+
+
+# ----------------------------------------------------------------------
 # Single-metal copy
 # ----------------------------------------------------------------------
 
@@ -256,13 +284,16 @@ def main():
         description="With --facing, print METAL NET D_S_UM LENGTH_UM MIN_UM TOTAL_UM for "
                     "each metal and cathode net: the PAD-to-cathode space with the "
                     "longest facing length, that length, the least space and the facing "
-                    "length within the search distance. With --layer-only, write a flat copy "
+                    "length within the search distance. With --space, print METAL NET LEAST_UM, "
+                    "the least PAD-to-cathode distance corners included, or none within the "
+                    "search distance. With --layer-only, write a flat copy "
                     "holding one metal, every piece labelled with its net.")
     mode = parser.add_mutually_exclusive_group(required=True)
     mode.add_argument("--facing", action="store_true", help="measure facing edges")
+    mode.add_argument("--space", action="store_true", help="measure the least space")
     mode.add_argument("--layer-only", metavar="METAL", help="write a copy with METAL alone")
     parser.add_argument("--metal", action="append", metavar="METAL",
-                        help="metal for --facing, repeatable (default Metal1 to Metal5)")
+                        help="metal for --facing or --space, repeatable (default Metal1 to Metal5)")
     parser.add_argument("--out", metavar="GDS", help="output of --layer-only")
     parser.add_argument("--cell", help="cell to read (default: the only top cell)")
     parser.add_argument("--pad", default="PAD", help="pad net label (default PAD)")
@@ -284,7 +315,7 @@ def main():
     if options.layer_only is not None:
         metals = [options.layer_only]
         if options.metal:
-            parser.error("--metal belongs to --facing")
+            parser.error("--metal belongs to --facing and --space")
         if not options.out:
             parser.error("--layer-only needs --out GDS")
     elif options.out:
@@ -301,6 +332,8 @@ def main():
         nets.check_names(names)
         if options.facing:
             lines = facing_lines(nets, metals, options.pad, cathodes, options.search, layout.dbu)
+        elif options.space:
+            lines = space_lines(nets, metals, options.pad, cathodes, options.search, layout.dbu)
         else:
             lines = layer_only(nets, layers, options.layer_only, names, options.out)
     except GeometryError as error:

@@ -110,18 +110,32 @@ def layer_region(layout, top, indexes):
 # Layout areas
 # ----------------------------------------------------------------------
 
-def layout_lines(path, table):
+# The box of a layer holds its texts too, so a label outside shows.
+def layer_box(layout, top, indexes):
+    box = db.Box()
+    for index in indexes:
+        box += top.bbox_per_layer(index)
+    return box
+
+
+def layout_lines(path, table, boxes=False):
     layout, top = read_layout(path)
     indexes = layer_indexes(layout)
+    dbu = layout.dbu
 
     lines = []
     for key in sorted(indexes):
         region, present = layer_region(layout, top, indexes[key])
         if not present:
             continue
-        area = region.area() * layout.dbu * layout.dbu
+        area = region.area() * dbu * dbu
         name = table.get(key, "-")
-        lines.append(f"{top.name} {key[0]} {key[1]} {name} {area:.6f}")
+        line = f"{top.name} {key[0]} {key[1]} {name} {area:.6f}"
+        if boxes:
+            box = layer_box(layout, top, indexes[key])
+            line += "".join(f" {value * dbu:.6f}"
+                            for value in (box.left, box.bottom, box.right, box.top))
+        lines.append(line)
     return lines
 
 
@@ -175,20 +189,23 @@ def xor_lines(first_path, second_path, keys):
 def main():
     parser = argparse.ArgumentParser(
         prog="gds_layers.py",
-        description="Print CELL LAYER DATATYPE NAME AREA_UM2 for every layer of each GDS. "
+        description="Print CELL LAYER DATATYPE NAME AREA_UM2 for every layer of each GDS, "
+                    "and with --box the layer's X1 Y1 X2 Y2 in um. "
                     "With --xor, print CELL_A CELL_B LAYER DATATYPE POLYGONS AREA_UM2 for "
                     "the XOR of each given layer of two GDS files.")
     parser.add_argument("--lyp", default=default_table_file(),
                         help="layer table (default: the kit's sg13g2.lyp under $PDK_ROOT)")
     parser.add_argument("--table", action="store_true",
                         help="print LAYER DATATYPE NAME for every entry of the layer table")
+    parser.add_argument("--box", action="store_true",
+                        help="add the bounding box of each layer, texts included")
     parser.add_argument("--xor", action="store_true",
                         help="arguments are GDS_A GDS_B LAYER/DATATYPE ...")
     parser.add_argument("gds", nargs="*", metavar="GDS")
     options = parser.parse_args()
     if options.xor:
-        if options.table:
-            parser.error("--xor and --table exclude each other")
+        if options.table or options.box:
+            parser.error("--xor excludes --table and --box")
         if len(options.gds) < 3:
             parser.error("--xor wants GDS_A GDS_B LAYER/DATATYPE ...")
         try:
@@ -220,7 +237,7 @@ def main():
     status = 0
     for path in options.gds:
         try:
-            lines = layout_lines(path, table)
+            lines = layout_lines(path, table, options.box)
         except LayoutError as error:
             print(f"gds_layers: {error}", file=sys.stderr)
             status = 1

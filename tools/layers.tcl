@@ -2,7 +2,7 @@
 # layers.tcl  check GDS layers against the kit table
 # ----------------------------------------------------------------------
 
-set usage "usage: tclsh tools/layers.tcl ?-equal {LAYER ...}? CELL ..."
+set usage "usage: tclsh tools/layers.tcl ?-inside LAYER? ?-equal {LAYER ...}? CELL ..."
 
 set python_exe [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "/opt/eda/bin/python3"}]
 set script     [file join [file dirname [file normalize [info script]]] gds_layers.py]
@@ -43,6 +43,7 @@ proc finish {} {
 
 set equal_given 0
 set equal_names {}
+set inside      ""
 
 while {[string match -* [lindex $argv 0]]} {
     set option [lindex $argv 0]
@@ -61,6 +62,12 @@ while {[string match -* [lindex $argv 0]]} {
             }
             set equal_given 1
             lappend equal_names {*}$value
+        }
+        -inside {
+            if {![regexp {^\w+\.\w+$} $value]} {
+                usage_error "-inside wants one LAYER.PURPOSE name, got \"$value\""
+            }
+            set inside $value
         }
         default { usage_error "unknown option $option" }
     }
@@ -179,6 +186,9 @@ foreach name $forbidden {
         finish
     }
 }
+if {$inside ne "" && ![dict exists $table_names $inside]} {
+    usage_error "-inside: no layer $inside in the kit's layer table"
+}
 
 # A bare layer name stands for its drawing purpose and every other
 # purpose of that layer that a cell contains.
@@ -205,22 +215,28 @@ foreach name $equal_names {
 # Cells
 # ----------------------------------------------------------------------
 
-# Returns a dictionary NAME -> {KEY AREA} of CELL, or raises the reason.
+# Returns a dictionary NAME -> {KEY AREA BOX} of CELL, or raises the
+# reason. BOX holds X1 Y1 X2 Y2 in um.
 proc cell_layers {cell gds} {
     global table_keys
 
     if {![file isfile $gds]} {
         error "missing GDS $gds"
     }
-    lassign [run_script $gds] status output errors
+    lassign [run_script --box $gds] status output errors
     if {$status ne "0"} {
         error [script_failure $status $errors]
     }
 
+    set number {(-?\d+\.\d{6})}
+    set pattern "^(\\S+) (\\d+) (\\d+) (\\S+) (\\d+\\.\\d{6}) $number $number $number $number\$"
     set layers [dict create]
     foreach line [split $output \n] {
-        if {![regexp {^(\S+) (\d+) (\d+) (\S+) (\d+\.\d{6})$} $line -> top layer datatype name area]} {
+        if {![regexp $pattern $line -> top layer datatype name area x1 y1 x2 y2]} {
             error "garbled line from gds_layers.py: \"$line\""
+        }
+        if {[micro $x1] > [micro $x2] || [micro $y1] > [micro $y2]} {
+            error "garbled line from gds_layers.py: \"$line\" has an empty box"
         }
         set key $layer/$datatype
         set listed [expr {[dict exists $table_keys $key] ? [dict get $table_keys $key] : "-"}]
@@ -234,7 +250,7 @@ proc cell_layers {cell gds} {
         if {[dict exists $layers $label]} {
             error "garbled output from gds_layers.py: $key twice"
         }
-        dict set layers $label [list $key $area]
+        dict set layers $label [list $key $area [list $x1 $y1 $x2 $y2]]
     }
     if {[dict size $layers] == 0} {
         error "no shapes in $gds"
@@ -268,6 +284,56 @@ foreach cell $cells {
         } else {
             problem $cell "layer $key is not in the kit's layer table, $area um2"
         }
+    }
+}
+
+# ----------------------------------------------------------------------
+# Boundary
+# ----------------------------------------------------------------------
+
+# A pad-side cell keeps every layer inside its boundary, because the cell
+# beside it may hold a layer that clashes there (nSD against pSD).
+proc outside {cell layers boundary} {
+    if {![dict exists $layers $boundary]} {
+        problem $cell "no $boundary shape"
+        return
+    }
+    lassign [dict get $layers $boundary] key area box
+    lassign [lmap value $box {micro $value}] bx1 by1 bx2 by2
+    set box_area [expr {($bx2 - $bx1) * ($by2 - $by1)}]
+    if {$box_area == 0 || abs($box_area - [micro $area] * 1000000) > 1000000 * $::tolerance} {
+        problem $cell "$boundary is no single rectangle: $area um2 in a box of $box"
+        return
+    }
+
+    set count 0
+    dict for {label entry} $layers {
+        if {$label eq $boundary} {
+            continue
+        }
+        lassign [lmap value [lindex $entry 2] {micro $value}] x1 y1 x2 y2
+        foreach side {left bottom right top} beyond [list \
+                [expr {$bx1 - $x1}] [expr {$by1 - $y1}] [expr {$x2 - $bx2}] [expr {$y2 - $by2}]] {
+            if {$beyond > 0} {
+                problem $cell [format "%s reaches %.6f um past the %s edge of %s" \
+                    $label [expr {$beyond / 1e6}] $side $boundary]
+                incr count
+            }
+        }
+    }
+    if {$count == 0} {
+        puts "layers $cell: every layer inside $boundary"
+        flush stdout
+    }
+}
+
+if {$inside ne ""} {
+    foreach cell $cells {
+        if {![dict exists $areas $cell]} {
+            problem $cell "boundary not checked, no layer list"
+            continue
+        }
+        outside $cell [dict get $areas $cell] $inside
     }
 }
 

@@ -513,16 +513,19 @@ proc esd_dual::draw {cell params} {
     erase *
     box values 0 0 0 0
 
+    # Magic grows pSD 0.03 um past p+ Activ, and the neighbour of a
+    # pad-side cell may hold nSD there, so the drawing keeps that edge.
+    set edge 0.03
     set band [expr {$well_enclosure + $well_space + $ring_width}]
     set diode_width [expr {($fingers + 1) * $cathode_width + $fingers * ($anode_width + 2 * $gap)}]
-    set y0 $band
+    set y0 [expr {$edge + $band}]
 
     # down diode at the left, its ladder joined to the outer ring
-    set down [diode $params down 0 $y0]
+    set down [diode $params down $edge $y0]
     set y_top [dict get $down y_top]
 
     # up diode in its NWell
-    set well_x1 [expr {$diode_width + $well_space}]
+    set well_x1 [expr {$edge + $diode_width + $well_space}]
     set up_x0   [expr {$well_x1 + $well_enclosure}]
     set up [diode $params up $up_x0 $y0]
     set well_x2 [expr {$up_x0 + $diode_width + $well_enclosure}]
@@ -533,12 +536,14 @@ proc esd_dual::draw {cell params} {
     set x_right  [expr {$well_x2 + $well_space + $ring_width}]
     set ring_top [expr {$y_top + $band}]
     set ring_x1  [expr {$x_right - $ring_width}]
+    set ring_y1  $edge
+    set down_x2  [expr {$edge + $diode_width}]
     set ring {}
-    lappend ring [list $diode_width 0 $x_right $ring_width]
-    lappend ring [list $diode_width [expr {$ring_top - $ring_width}] $x_right $ring_top]
-    lappend ring [list $ring_x1 0 $x_right $ring_top]
-    lappend ring [list 0 0 $diode_width $y0]
-    lappend ring [list 0 $y_top $diode_width $ring_top]
+    lappend ring [list $down_x2 $ring_y1 $x_right [expr {$ring_y1 + $ring_width}]]
+    lappend ring [list $down_x2 [expr {$ring_top - $ring_width}] $x_right $ring_top]
+    lappend ring [list $ring_x1 $ring_y1 $x_right $ring_top]
+    lappend ring [list $edge $ring_y1 $down_x2 $y0]
+    lappend ring [list $edge $y_top $down_x2 $ring_top]
     foreach box $ring {
         draw::rect psd {*}$box
         draw::rect metal1 {*}$box
@@ -548,14 +553,15 @@ proc esd_dual::draw {cell params} {
     # small and large areas on different grids and they collide.
     set inset 0.07
     set apart 0.40
-    set cut_x1 [expr {$diode_width + $apart}]
+    set cut_x1 [expr {$down_x2 + $apart}]
     set cut_x2 [expr {$ring_x1 - $apart}]
+    set cut_y1 [expr {$ring_y1 + $inset}]
     set cuts {}
-    lappend cuts [list $cut_x1 $inset $cut_x2 [expr {$ring_width - $inset}]]
+    lappend cuts [list $cut_x1 $cut_y1 $cut_x2 [expr {$ring_y1 + $ring_width - $inset}]]
     lappend cuts [list $cut_x1 [expr {$ring_top - $ring_width + $inset}] $cut_x2 [expr {$ring_top - $inset}]]
-    lappend cuts [list [expr {$ring_x1 + $inset}] $inset [expr {$x_right - $inset}] [expr {$ring_top - $inset}]]
-    lappend cuts [list $inset $inset [expr {$diode_width - $inset}] [expr {$y0 - $inset}]]
-    lappend cuts [list $inset [expr {$y_top + $inset}] [expr {$diode_width - $inset}] [expr {$ring_top - $inset}]]
+    lappend cuts [list [expr {$ring_x1 + $inset}] $cut_y1 [expr {$x_right - $inset}] [expr {$ring_top - $inset}]]
+    lappend cuts [list [expr {$edge + $inset}] $cut_y1 [expr {$down_x2 - $inset}] [expr {$y0 - $inset}]]
+    lappend cuts [list [expr {$edge + $inset}] [expr {$y_top + $inset}] [expr {$down_x2 - $inset}] [expr {$ring_top - $inset}]]
     foreach box $cuts {
         draw::rect psc {*}$box
     }
@@ -590,9 +596,10 @@ proc esd_dual::draw {cell params} {
     draw::pin VSS $top_cathode_metal 3 ground $bx1 0 $bx2 $by2
 
     # abutment box
-    set top [expr {max($ring_top, $pad_y2)}]
+    set right [expr {$x_right + $edge}]
+    set top   [expr {max($ring_top + $edge, $pad_y2)}]
     units internal
-    property FIXED_BBOX [format "0 0 %d %d" [expr {round($x_right * 200)}] [expr {round($top * 200)}]]
+    property FIXED_BBOX [format "0 0 %d %d" [expr {round($right * 200)}] [expr {round($top * 200)}]]
     units microns
-    return [list 0 0 $x_right $top]
+    return [list 0 0 $right $top]
 }

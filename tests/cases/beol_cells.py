@@ -29,6 +29,7 @@ def left(space, length, name="VDD", width=1000):
 CELLS = {
     # the longer facing run nearer, then farther, on two VDD pieces
     "near_long": [PAD, right(300, 10000), left(500, 5000)],
+    "left_near": [PAD, right(500, 10000), left(300, 10000)],
     "far_long":  [PAD, right(300, 5000), left(500, 10000)],
     "tie":       [PAD, right(300, 10000), left(500, 10000)],
 
@@ -43,6 +44,9 @@ CELLS = {
     "no_pad":  [right(300, 10000), left(400, 10000, "VSS")],
     "no_vss":  [PAD, right(300, 10000)],
     "short":   [PAD, ("VSS", (0, 0, 1000, 10000)), right(300, 10000)],
+
+    # VDD off the PAD's top right corner by 0.3 um across and 0.4 um up
+    "corner":  [PAD, ("VDD", (1300, 10400, 2300, 11400))],
 }
 
 

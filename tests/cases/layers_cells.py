@@ -13,6 +13,8 @@ PSD    = (14, 0)
 NWELL  = (31, 0)
 NBULAY = (32, 0)
 UNLISTED = (250, 7)
+BOUNDARY = (189, 4)
+METAL1_TEXT = (8, 25)
 
 # Boxes in nm on a 1 nm database unit, so 5 nm is one grid step.
 STRIPE = (0, 0, 10000, 4000)
@@ -44,6 +46,24 @@ CELLS = {
     "nbulay":   {ACTIV: [STRIPE], NWELL: [(-1000, -1000, 11000, 5000)],
                  NBULAY: [(-1000, -1000, 11000, 5000)]},
     "unlisted": {ACTIV: [STRIPE], UNLISTED: [STRIPE]},
+
+    # Activ on the boundary, then 5 nm past each edge in turn
+    "inside_edge":   {BOUNDARY: [STRIPE], ACTIV: [STRIPE], PSD: [(1000, 1000, 2000, 2000)]},
+    "inside_left":   {BOUNDARY: [STRIPE], ACTIV: [(-5, 0, 10000, 4000)]},
+    "inside_bottom": {BOUNDARY: [STRIPE], ACTIV: [(0, -5, 10000, 4000)]},
+    "inside_right":  {BOUNDARY: [STRIPE], ACTIV: [(0, 0, 10005, 4000)]},
+    "inside_top":    {BOUNDARY: [STRIPE], ACTIV: [(0, 0, 10000, 4005)]},
+    "inside_both":   {BOUNDARY: [STRIPE], ACTIV: [(-5, 0, 10000, 4000)],
+                      PSD: [(0, 0, 10000, 4010)]},
+
+    # no boundary, and a boundary of two boxes
+    "inside_none": {ACTIV: [STRIPE]},
+    "inside_two":  {BOUNDARY: [(0, 0, 5000, 4000), (5000, 0, 10000, 2000)], ACTIV: [(0, 0, 100, 100)]},
+}
+
+# A label 5 nm past the right edge
+TEXTS = {
+    "inside_text": ({BOUNDARY: [STRIPE], ACTIV: [STRIPE]}, METAL1_TEXT, "PAD", (10005, 2000)),
 }
 
 # STRIPE as two instances of a half cell
@@ -64,11 +84,15 @@ def insert_boxes(layout, cell, layers):
             cell.shapes(index).insert(db.Box(*box))
 
 
-def write_cell(folder, name, layers, dbu=0.001, child=None):
+def write_cell(folder, name, layers, dbu=0.001, child=None, text=None):
     layout = db.Layout()
     layout.dbu = dbu
     cell = layout.create_cell(name)
     insert_boxes(layout, cell, layers)
+
+    if text is not None:
+        key, string, x, y = text
+        cell.shapes(layout.layer(*key)).insert(db.Text(string, db.Trans(x, y)))
 
     if child is not None:
         child_layers, offsets = child
@@ -92,6 +116,8 @@ def main():
         write_cell(folder, name, {}, child=child)
     for name, layers in FINE.items():
         write_cell(folder, name, layers, dbu=0.0005)
+    for name, (layers, key, text, (x, y)) in TEXTS.items():
+        write_cell(folder, name, layers, text=(key, text, x, y))
     return 0
 
 
