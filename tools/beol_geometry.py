@@ -167,9 +167,9 @@ def facing_lengths(pad, cathode, others, search):
     return lengths
 
 
-def facing_lines(nets, metals, pad_name, cathode_names, search_um, dbu):
-    search = int(round(search_um / dbu))
-    lines = ["metal net d_s_um length_um min_um total_um"]
+# Yields METAL, CATHODE_NAME, PAD and CATHODE regions for every metal and
+# cathode net, and fails on a net without shapes on that metal.
+def net_pairs(nets, metals, pad_name, cathode_names):
     for metal in metals:
         pad = nets.region(pad_name, metal)
         if pad.is_empty():
@@ -178,15 +178,22 @@ def facing_lines(nets, metals, pad_name, cathode_names, search_um, dbu):
             cathode = nets.region(cathode_name, metal)
             if cathode.is_empty():
                 raise GeometryError(f"{nets.cell.name}: {cathode_name} has no {metal} shapes")
-            others = nets.layer(metal) - pad - cathode
-            lengths = facing_lengths(pad, cathode, others, search)
-            if not lengths:
-                raise GeometryError(f"{nets.cell.name}: no {metal} edges of {pad_name} face "
-                                    f"{cathode_name} within {search_um:g} um")
-            spacing = max(sorted(lengths), key=lambda distance: lengths[distance])
-            lines.append(f"{metal} {cathode_name} {spacing * dbu:.3f} "
-                         f"{lengths[spacing] * dbu:.3f} {min(lengths) * dbu:.3f} "
-                         f"{sum(lengths.values()) * dbu:.3f}")
+            yield metal, cathode_name, pad, cathode
+
+
+def facing_lines(nets, metals, pad_name, cathode_names, search_um, dbu):
+    search = int(round(search_um / dbu))
+    lines = ["metal net d_s_um length_um min_um total_um"]
+    for metal, cathode_name, pad, cathode in net_pairs(nets, metals, pad_name, cathode_names):
+        others = nets.layer(metal) - pad - cathode
+        lengths = facing_lengths(pad, cathode, others, search)
+        if not lengths:
+            raise GeometryError(f"{nets.cell.name}: no {metal} edges of {pad_name} face "
+                                f"{cathode_name} within {search_um:g} um")
+        spacing = max(sorted(lengths), key=lambda distance: lengths[distance])
+        lines.append(f"{metal} {cathode_name} {spacing * dbu:.3f} "
+                     f"{lengths[spacing] * dbu:.3f} {min(lengths) * dbu:.3f} "
+                     f"{sum(lengths.values()) * dbu:.3f}")
     return lines
 
 
@@ -204,17 +211,10 @@ def least_space(pad, cathode, search):
 def space_lines(nets, metals, pad_name, cathode_names, search_um, dbu):
     search = int(round(search_um / dbu))
     lines = ["metal net least_um"]
-    for metal in metals:
-        pad = nets.region(pad_name, metal)
-        if pad.is_empty():
-            raise GeometryError(f"{nets.cell.name}: {pad_name} has no {metal} shapes")
-        for cathode_name in cathode_names:
-            cathode = nets.region(cathode_name, metal)
-            if cathode.is_empty():
-                raise GeometryError(f"{nets.cell.name}: {cathode_name} has no {metal} shapes")
-            least = least_space(pad, cathode, search)
-            value = "none" if least is None else f"{least * dbu:.3f}"
-            lines.append(f"{metal} {cathode_name} {value}")
+    for metal, cathode_name, pad, cathode in net_pairs(nets, metals, pad_name, cathode_names):
+        least = least_space(pad, cathode, search)
+        value = "none" if least is None else f"{least * dbu:.3f}"
+        lines.append(f"{metal} {cathode_name} {value}")
     return lines
 
 
