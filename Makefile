@@ -11,16 +11,23 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 export PDK_ROOT PDK PYTHON_EXE
 
 PAD_CELLS  := esd_dual_a esd_dual_b esd_dual_c esd_dual_d
-CELLS      := $(PAD_CELLS)
+FILLERS    := rx_fill_1 rx_fill_2 rx_fill_4 rx_fill_8
+SLICE_CELLS := rx_term rx_endcap $(FILLERS)
+CELLS      := $(PAD_CELLS) $(SLICE_CELLS)
 
-MAGIC_LIB  := $(wildcard magic/lib/*.tcl)
+PAD_LIB    := magic/lib/draw.tcl magic/lib/esd_dual.tcl
+SLICE_LIB  := magic/lib/draw.tcl magic/lib/slice.tcl magic/lib/marker.tcl
+
+CORNERS    := tt ss
 
 SPICE      := $(CELLS:%=build/spice/%.spice)
 GDS        := $(CELLS:%=build/gds/%.gds)
-LEF        := $(CELLS:%=build/lef/%.lef)
+LEF        := $(CELLS:%=build/lef/%.lef) build/lef/ciopad_slice.lef
 PEX        := $(PAD_CELLS:%=build/pex/%.spice)
+LIB        := $(CORNERS:%=build/lib/ciopadslice_%.lib)
+PLAIN_LEF  := $(SLICE_CELLS:%=build/lef/%.lef)
 
-.PHONY: all install views spice gds lef pex lef-commit tests klvs layers signoff test clean
+.PHONY: all install views spice gds lef pex lib block lef-commit tests klvs layers signoff test clean
 .DELETE_ON_ERROR:
 
 all: install views
@@ -28,7 +35,7 @@ all: install views
 install:
 	bash tools/install.sh
 
-views: spice gds lef pex
+views: spice gds lef pex lib block
 
 # ----------------------------------------------------------------------
 # Schematic netlists
@@ -45,7 +52,10 @@ build/spice/%.spice: xschem/%.sch tools/netlist.sh $(XSCHEMRC)
 
 gds: $(GDS)
 
-build/gds/%.gds: magic/%.tcl $(MAGIC_LIB) tools/magic.sh $(MAGICRC)
+$(PAD_CELLS:%=build/gds/%.gds): build/gds/%.gds: magic/%.tcl $(PAD_LIB) tools/magic.sh $(MAGICRC)
+	bash tools/magic.sh gds $< $*
+
+$(SLICE_CELLS:%=build/gds/%.gds): build/gds/%.gds: magic/%.tcl $(SLICE_LIB) tools/magic.sh $(MAGICRC)
 	bash tools/magic.sh gds $< $*
 
 # ----------------------------------------------------------------------
@@ -57,8 +67,22 @@ lef: $(LEF)
 build/lef/%.lef: build/gds/%.gds magic/lef.tcl tools/magic.sh
 	bash tools/magic.sh lef magic/lef.tcl $*
 
-lef-commit: $(LEF)
+build/lef/ciopad_slice.lef: magic/lib/slice.tcl tools/site_lef.tcl
+	tclsh tools/site_lef.tcl $@
+
+lef-commit: $(LEF) $(LIB)
 	cp $(LEF) lef/
+	cp $(LIB) lib/
+
+# ----------------------------------------------------------------------
+# Liberty
+# ----------------------------------------------------------------------
+
+# The slice cells without logic get Liberty from their LEF.
+lib: $(LIB)
+
+build/lib/ciopadslice_%.lib: $(PLAIN_LEF) char/plain_liberty.tcl
+	tclsh char/plain_liberty.tcl $* $@ $(PLAIN_LEF)
 
 # ----------------------------------------------------------------------
 # Netlists with resistance
@@ -73,22 +97,51 @@ build/pex/%.spice: build/gds/%.gds build/spice/%.spice tools/kpex.sh tools/pex_n
 	bash tools/kpex.sh $< $* build/spice/$*.spice $@
 
 # ----------------------------------------------------------------------
+# Routed block
+# ----------------------------------------------------------------------
+
+BLOCK      := build/block/rx_block
+SLICE_LEF  := $(SLICE_CELLS:%=build/lef/%.lef)
+
+block: $(BLOCK).gds $(BLOCK).png
+
+# The flow writes the DEF beside the database and fails on any router
+# violation.
+$(BLOCK).odb: block/flow.tcl block/rx_block.v build/lef/ciopad_slice.lef $(SLICE_LEF)
+	mkdir -p build/log
+	CIOPAD_BLOCK_LEFS="$(SLICE_LEF)" openroad -no_init -no_splash -exit \
+	    -log build/log/rx_block.log block/flow.tcl > /dev/null \
+	    || { tail -n 20 build/log/rx_block.log; exit 1; }
+
+$(BLOCK).gds: $(BLOCK).odb block/gds.py $(SLICE_CELLS:%=build/gds/%.gds)
+	$(PYTHON_EXE) block/gds.py $(BLOCK).def $@
+
+$(BLOCK).png: $(BLOCK).gds block/picture.py
+	$(PYTHON_EXE) block/picture.py $< $@
+
+# ----------------------------------------------------------------------
 # Checks
 # ----------------------------------------------------------------------
 
 tests: views
 	tclsh tests/all.tcl
 
+# The kit's KLayout deck writes no circuit for a cell without devices,
+# so the fillers are left to signoff's LVS.
 klvs: $(SPICE) $(GDS)
-	tclsh tools/klvs.tcl $(CELLS)
+	tclsh tools/klvs.tcl $(filter-out $(FILLERS),$(CELLS))
 
 # The dual-diode styles share their FEOL and differ only in metal, and
 # each keeps its layers inside its boundary.
 layers: $(GDS)
 	tclsh tools/layers.tcl -inside prBoundary.boundary -equal "Activ pSD nSD NWell" $(PAD_CELLS)
+	tclsh tools/layers.tcl $(SLICE_CELLS)
 
 signoff: views
-	signoff run signoff/pad.toml
+	status=0; \
+	signoff run signoff/pad.toml   || status=1; \
+	signoff run signoff/slice.toml || status=1; \
+	exit $$status
 
 # Every part runs, so the log holds the sign-off verdict after a failure.
 test: all

@@ -40,13 +40,13 @@ The findings are listed in the following table. Severity is blocker (the part ca
    * - R4
      - Routed block without fillers. NWell gaps of 0.48 um break NW.b (0.62 um), and horizontal rails and bias tracks on Metal2 and Metal4 (vertical in the kit's tech LEF) block the router.
      - major
-     - rx_fill_1, _2, _4 and _8 carry rails, taps, NWell and both tracks. Rails are on Metal1 and bias tracks on Metal5 (horizontal).
-     - Not built yet (ciopadslice:cell:rx_fill_*, ciopadslice:block:routed)
+     - rx_fill_1, _2, _4 and _8 carry rails, taps, NWell and both tracks. Rails are on Metal1 and bias tracks on Metal5 (horizontal). The NWell of every row cell reaches 0.24 um past each side, so a one-site filler meets the NWell width rule alone.
+     - The routed block rx_block, in which signoff's routed check passed DRC and LVS with every gap filled and no router violation, and signoff's drc and abutment checks of the fillers in signoff/slice.toml (doc/slice_template.rst, section 6).
    * - R5
      - ff corner on the slice configuration. Kind "cells" needs Liberty per corner and only tt and ss Liberty exists, so the run can't be configured.
      - minor
      - The slice is signed off at tt and ss. ff on the slice is a listed open item.
-     - Not built yet (ciopadslice:corner:slice_ff, ciopadslice:config:slice)
+     - signoff/slice.toml has the corners tt and ss with Liberty for each. ff stays listed as ciopadslice:corner:slice_ff.
    * - R6
      - A 200 um NMOS rail clamp in the slice row holds 0.09 to 0.5 A against the 1.33 A of 2 kV HBM, and 1 um Metal1 rails add 0.054 ohm per um.
      - major
@@ -96,17 +96,17 @@ A second reading of the plan, by the same method, gave the four cases S1 to S4. 
      - 1.33 A into PAD with VSS grounded. The clamp row limits VDD - VSS only, while the up diode puts PAD near 9 V, on the rx_cml_in base, and rx_term pulls VCM and its decoupling towards it. No row limits that voltage.
      - major
      - An ESD voltage window on every protected node with the receiver cells connected, in four zap modes and the pin pair, with the highest HBM level that holds it reported. A miss is a pending row.
-     - Not built yet (ciopadslice:study:esd_window)
+     - Not built yet (ciopadslice:study:esd_window). rx_endcap decouples VCM in MIM, not in gate oxide, and rx_term's resistors are 40 um wide for the zap current (doc/slice_template.rst, section 5). Neither is benched in a zap yet.
    * - S3
      - ss, 1.08 V, -40 C with a DC-coupled CML driver. The inputs sit 25 to 125 mV below the budget, the emitter node falls to 0.08 V and the tail collapses, while benches with inputs centred on VCM pass.
      - major
      - The input is AC-coupled off the chip and rx_term sets the common mode. A replica-biased tail, several emitters per input transistor, and headroom rows run through rx_term from a 50 ohm source at both amplitude limits and with equal inputs.
-     - Not built yet (ciopadslice:cell:rx_cml_in)
+     - Not built yet (ciopadslice:cell:rx_cml_in). rx_term is built. The headroom rows cml_* are written in signoff/slice.toml and listed as slice:spec:cml_*.
    * - S4
      - bias_mirror at ss cannot deliver VCM = 1.03 V from a follower, and the rx_cml_in rows applied ideal levels, so they pass without a VCM source.
      - major
      - VCM is a mirrored current in about 1 kohm from VDD, which only supplies base currents. Its error at the block's slice count is a row, and the receiver rows take VCM from bias_mirror through rx_term.
-     - Not built yet (ciopadslice:cell:bias_mirror)
+     - Not built yet (ciopadslice:cell:bias_mirror). The rows bias_vcm_error and bias_tail_current are written in signoff/slice.toml and listed as slice:spec:bias_*.
    * - T1
      - The window's npn13G2 limits were to come from the model's 1 uA reverse point, but the kit's VBIC model has no base-emitter breakdown, so no limit exists and a 4 V reverse base-emitter passes.
      - major

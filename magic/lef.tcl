@@ -7,8 +7,16 @@ set output $::ciopad_output
 
 load $cell -silent
 select top cell
-property LEFclass BLOCK
-lef write [file rootname $output] -hide
+
+# Row cells bring their class and site from the template, and keep their
+# metal in detail so the block can route over them. Pad-side blocks are
+# written as one obstruction per layer.
+if {[property LEFclass] eq ""} {
+    property LEFclass BLOCK
+    lef write [file rootname $output] -hide
+} else {
+    lef write [file rootname $output]
+}
 
 # generator line ahead of Magic's own text
 set channel [open $output r]

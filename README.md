@@ -14,6 +14,11 @@ The cells in this release are listed below.
 | esd_dual_b | ESD dual diode, Metal1 to Metal4 cut into aligned pieces (style B) |
 | esd_dual_c | ESD dual diode, cut pieces with the rail pieces shifted (style C) |
 | esd_dual_d | ESD dual diode, tapered upper cathodes (style D) |
+| rx_term    | Slice row cell, 2 x 50 ohm rppd termination from INP and INN to VCM |
+| rx_endcap  | Slice row end cap, ends the bias tracks, MIM on VCM and NMOS gate on VBN |
+| rx_fill_1, _2, _4, _8 | Slice row fillers |
+
+The slice cells share one row template (doc/slice_template.rst) and are proven in the routed block rx_block (block/).
 
 ## 2 Build and Test
 
@@ -21,10 +26,10 @@ Two commands set up and run everything on a fresh machine. They are run from the
 
 | Command     | Action                                                                       |
 |-------------|------------------------------------------------------------------------------|
-| `make`      | Installs what is missing (`tools/install.sh`), then builds the SPICE, GDS and LEF views and the klayout-pex netlists |
-| `make test` | Runs `make`, the tests, the kit's KLayout LVS, the layer check and `signoff run signoff/pad.toml` |
+| `make`      | Installs what is missing (`tools/install.sh`), then builds the SPICE, GDS and LEF views, the klayout-pex netlists, the Liberty of the slice cells and the routed block |
+| `make test` | Runs `make`, the tests, the kit's KLayout LVS, the layer check and `signoff run` on signoff/pad.toml and signoff/slice.toml |
 
-Views are written to build/ and are never committed. Magic's resistance extraction fails on the diode cells, so `make pex` writes their netlists with resistance and capacitance by klayout-pex (tools/kpex.sh), and signoff signs off those netlists. `make lef-commit` copies the built LEF abstracts into lef/. CI runs `.ci/run`, which calls the same targets under a one-hour limit and prints the pending list at the end.
+Views are written to build/ and are never committed. Magic's resistance extraction fails on the diode cells, so `make pex` writes their netlists with resistance and capacitance by klayout-pex (tools/kpex.sh), and signoff signs off those netlists. `make lib` writes the Liberty of the slice cells without logic from their LEF, and `make block` places and routes the block in OpenROAD and writes its GDS and picture. `make lef-commit` copies the built LEF abstracts and Liberty into lef/ and lib/. CI runs `.ci/run`, which calls the same targets under a one-hour limit and prints the pending list at the end.
 
 ## 3 Tools
 
@@ -37,6 +42,7 @@ The following tools are required. The installer stops with the name of any tool 
 | xschem        | 3.4             | Machine image                                                 |
 | ngspice       | 45              | Machine image                                                 |
 | KLayout       | 0.30            | Machine image, kit's run_lvs.py under `$PYTHON_EXE`           |
+| OpenROAD      | 26Q2            | Machine image, with TritonRoute                               |
 | tclsh         | 8.6 with tcllib | Debian packages tcl and tcllib                                |
 | klayout-pex   | 0.6.12          | PyPI, in a Python 3.12 venv made by the installer             |
 | signoff       | machine's own   | Machine image, the sign-off command                           |
@@ -55,7 +61,7 @@ The installer also makes `$HOME/.xschem`, because parallel xschem batch runs can
 
 ## 4 Sign-off
 
-A cell is signed off only when the last line printed by `signoff run signoff/pad.toml` is `SIGNOFF PASS`. A last line of `SIGNOFF OPEN` means that every remaining failure is on the pending list in signoff/pending. Any other ending is a failure.
+A cell is signed off only when the last line printed by `signoff run` on its configuration (signoff/pad.toml for the pad-side cells, signoff/slice.toml for the slice cells and the routed block) is `SIGNOFF PASS`. A last line of `SIGNOFF OPEN` means that every remaining failure is on the pending list in signoff/pending. Any other ending is a failure.
 
 The BEOL capacitance study is the bench beol of signoff/pad.toml, so it runs inside `signoff run` and nowhere else. On the study's landing it gave a PAD wiring capacitance of 414.1 fF for esd_dual_a and 149.0 fF for esd_dual_d (doc/beol_study.rst). The current-spreading study is the bench tlp in the same way (doc/current_spreading.rst).
 
@@ -68,11 +74,16 @@ The repository is organized as follows.
 | xschem/         | Schematics and symbols                                 |
 | magic/          | Magic Tcl layout scripts, one per cell, and the LEF script |
 | magic/lib/      | Magic Tcl procedures shared by the layout scripts      |
-| lef/            | Committed LEF abstracts                                |
-| signoff/        | Sign-off configuration (pad.toml) and the pending list |
+| lef/            | Committed LEF abstracts and the slice site             |
+| lib/            | Committed Liberty of the slice cells                   |
+| verilog/        | Verilog models of the slice cells                      |
+| char/           | Liberty writers                                        |
+| benches/        | ngspice decks of the slice benches                     |
+| block/          | Verilog and OpenROAD and KLayout scripts of the routed block |
+| signoff/        | Sign-off configurations (pad.toml, slice.toml) and the pending list |
 | tools/          | Installer and build and check scripts                  |
 | tests/          | Tcl test suite (all.tcl)                               |
 | tests/cases/    | Test inputs written for this project                   |
 | tests/fixtures/ | Test inputs taken from elsewhere                       |
 | tests/faults/   | Deliberate test bug patches, planted by signoff in a copy |
-| doc/            | Datasheet (esd_dual.rst), BEOL capacitance study (beol_study.rst), current-spreading study (current_spreading.rst) and review table (design_review.rst) |
+| doc/            | Datasheets (esd_dual.rst, slice_template.rst), BEOL capacitance study (beol_study.rst), current-spreading study (current_spreading.rst) and review table (design_review.rst) |
