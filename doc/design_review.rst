@@ -71,7 +71,7 @@ The findings are listed in the following table. Severity is blocker (the part ca
      - CI budget. Benches run once per corner (x3), studies run in tests and again in signoff, and LVS, faults and rate runs were not counted, so the sum passed 60 minutes.
      - major
      - Partly fixed. .ci/run prints the measured time of each step, and studies run only inside signoff as benches. The capacitance bench carries no_corners, which only excuses figures that are equal at every corner, so signoff still runs it at tt, ss and ff and once more under the fault d_cathode_pulled_back. The measured budget replaces the estimate as studies land.
-     - The CI log of each landing. At the landing of the dual diodes, .ci/run on a clean clone took 20 s to install, 2 s to build and 51 s for make test. At the landing of the BEOL study, on a clean clone limited to 2 cores (taskset -c 0,1), it took 22 s to install, 2 s to build and 241 s for make test, of which signoff's spec check took 75 s and its faults 102 s. At the landing of styles B and C and the current-spreading study, on a clean clone limited to 2 cores, it took 29 s to install, 568 s to build (mostly the four klayout-pex runs) and 1255 s for make test, of which signoff's spec check took 849 s and its faults 322 s, 30.9 min in all.
+     - The CI log of each landing. At the landing of the dual diodes, .ci/run on a clean clone took 20 s to install, 2 s to build and 51 s for make test. At the landing of the BEOL study, on a clean clone limited to 2 cores (taskset -c 0,1), it took 22 s to install, 2 s to build and 241 s for make test, of which signoff's spec check took 75 s and its faults 102 s. At the landing of styles B and C and the current-spreading study, on a clean clone limited to 2 cores, it took 29 s to install, 568 s to build (mostly the four klayout-pex runs) and 1255 s for make test, of which signoff's spec check took 849 s and its faults 322 s, 30.9 min in all. After the dual diodes were moved inside their boundary, on a clean clone limited to 2 cores, it took 27 s to install, 476 s to build and 1234 s for make test, of which signoff's spec check took 818 s and its faults 319 s.
 
 2 Second review
 ===============

@@ -154,6 +154,23 @@ proc run {args} {
     return [dict create code $code output $output]
 }
 
+# ----------------------------------------------------------------------
+# Files
+# ----------------------------------------------------------------------
+
+proc write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc read_file {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # Returns the empty folder build/tests/NAME, made afresh.
 proc scratch {name} {
     if {[string match *..* $name] || [file pathtype $name] ne "relative"} {

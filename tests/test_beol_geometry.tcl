@@ -23,12 +23,6 @@ proc geometry {args} {
     run $::python_exe $::tool {*}$args
 }
 
-proc write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 # Returns {METAL NET} -> {d_s length min total} from a --facing run.
 proc facing_table {result} {
     expect_exit $result 0 {^metal net d_s_um length_um min_um total_um$}

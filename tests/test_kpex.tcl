@@ -13,19 +13,6 @@ set cases     [file join $test::root tests cases]
 set grid      kpex_grid
 set diode     [file join $test::root build tests kpex diode klvs_diode.gds]
 
-proc write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-proc read_file {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Runs kpex.sh with its run folders under FOLDER/runs and the output
 # FOLDER/out.spice, which is made stale first so a failure must remove it.
 proc kpex_tool {folder environment args} {

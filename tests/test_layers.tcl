@@ -17,12 +17,6 @@ proc layers {args} {
     run -dir $::folder $::tclsh $::layers_tool {*}$args
 }
 
-proc write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 # Writes an interpreter stand-in that runs BODY for an XOR query and
 # passes every other query to the real interpreter.
 proc xor_stand_in {name body} {

@@ -26,19 +26,6 @@ proc netlist {name} {
     file join $::cases pad_cap_$name.spice
 }
 
-proc read_file {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 # Returns the number printed as NAME_c_ff.
 proc figure {result name} {
     expect_exit $result 0

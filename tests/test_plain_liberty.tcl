@@ -13,19 +13,6 @@ proc liberty {corner output args} {
     run $::tclsh $::tool $corner $output {*}$args
 }
 
-proc write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-proc read_file {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Body of one cell group in a Liberty text
 proc cell_body {text cell} {
     if {![regexp "cell \\($cell\\) \\{(\[^\}\]*)\\}" $text -> body]} {

@@ -27,12 +27,6 @@ proc read_file {path} {
     return $text
 }
 
-proc write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 # ----------------------------------------------------------------------
 # SPICE text
 # ----------------------------------------------------------------------

@@ -16,19 +16,6 @@ proc table {args} {
     run $::python_exe $::tool {*}$args
 }
 
-proc write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-proc read_file {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # ----------------------------------------------------------------------
 # Built fillers
 # ----------------------------------------------------------------------

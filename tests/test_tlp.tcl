@@ -18,12 +18,6 @@ proc near {value expected tolerance} {
     }
 }
 
-proc write_file {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
 proc cell_lines {} {
     dict get [tlp::read_subckt $::cell esd_dual_a] lines
 }
