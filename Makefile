@@ -12,7 +12,10 @@ export PDK_ROOT PDK PYTHON_EXE
 
 PAD_CELLS  := esd_dual_a esd_dual_b esd_dual_c esd_dual_d
 FILLERS    := rx_fill_1 rx_fill_2 rx_fill_4 rx_fill_8
-SLICE_CELLS := rx_term rx_endcap $(FILLERS)
+SLICE_CELLS := rx_term rx_endcap rx_cml_in bias_mirror $(FILLERS)
+NPN_CELLS  := rx_cml_in bias_mirror
+LOGIC_CELLS := rx_cml_in
+PLAIN_CELLS := $(filter-out $(LOGIC_CELLS),$(SLICE_CELLS))
 CELLS      := $(PAD_CELLS) $(SLICE_CELLS)
 
 PAD_LIB    := magic/lib/draw.tcl magic/lib/esd_dual.tcl
@@ -25,10 +28,14 @@ GDS        := $(CELLS:%=build/gds/%.gds)
 LEF        := $(CELLS:%=build/lef/%.lef) build/lef/ciopad_slice.lef
 PEX        := $(PAD_CELLS:%=build/pex/%.spice)
 LIB        := $(CORNERS:%=build/lib/ciopadslice_%.lib)
-PLAIN_LEF  := $(SLICE_CELLS:%=build/lef/%.lef)
+PLAIN_LEF  := $(PLAIN_CELLS:%=build/lef/%.lef)
+VERILOG    := $(LOGIC_CELLS:%=build/verilog/%.v)
+DEVICES    := build/gds/devices/npn13G2_nx4.gds
+CHAR       := char/characterise.tcl char/ngspice.tcl char/toml.tcl
 
 .PHONY: all install views spice gds lef pex lib block lef-commit tests klvs layers signoff test clean
 .DELETE_ON_ERROR:
+.SECONDARY:
 
 all: install views
 
@@ -58,6 +65,12 @@ $(PAD_CELLS:%=build/gds/%.gds): build/gds/%.gds: magic/%.tcl $(PAD_LIB) tools/ma
 $(SLICE_CELLS:%=build/gds/%.gds): build/gds/%.gds: magic/%.tcl $(SLICE_LIB) tools/magic.sh $(MAGICRC)
 	bash tools/magic.sh gds $< $*
 
+# npn13G2 devices come from the kit's KLayout PCells.
+$(NPN_CELLS:%=build/gds/%.gds): $(DEVICES) magic/lib/npn.tcl
+
+build/gds/devices/npn13G2_nx%.gds: klayout/npn_cells.py
+	$(PYTHON_EXE) klayout/npn_cells.py build/gds/devices $*
+
 # ----------------------------------------------------------------------
 # Abstracts
 # ----------------------------------------------------------------------
@@ -70,19 +83,34 @@ build/lef/%.lef: build/gds/%.gds magic/lef.tcl tools/magic.sh
 build/lef/ciopad_slice.lef: magic/lib/slice.tcl tools/site_lef.tcl
 	tclsh tools/site_lef.tcl $@
 
-lef-commit: $(LEF) $(LIB)
+lef-commit: $(LEF) $(LIB) $(VERILOG)
 	cp $(LEF) lef/
 	cp $(LIB) lib/
+	cp $(VERILOG) verilog/
 
 # ----------------------------------------------------------------------
 # Liberty
 # ----------------------------------------------------------------------
 
-# The slice cells without logic get Liberty from their LEF.
-lib: $(LIB)
+# The slice cells without logic get Liberty from their LEF, and the
+# characteriser adds the logic cells from signoff's extracted netlists.
+lib: $(LIB) $(VERILOG)
 
-build/lib/ciopadslice_%.lib: $(PLAIN_LEF) char/plain_liberty.tcl
+build/lib/plain_%.lib: $(PLAIN_LEF) char/plain_liberty.tcl
 	tclsh char/plain_liberty.tcl $* $@ $(PLAIN_LEF)
+
+build/extracted/%.spice: build/gds/%.gds build/spice/%.spice signoff/slice.toml
+	signoff extract signoff/slice.toml $*
+
+build/char/%/rx_cml_in.lib: build/extracted/rx_cml_in.spice build/extracted/bias_mirror.spice \
+        build/lib/plain_%.lib build/lef/rx_cml_in.lef signoff/slice.toml $(CHAR)
+	tclsh char/characterise.tcl -corner $* rx_cml_in
+
+build/lib/ciopadslice_%.lib: build/lib/plain_%.lib build/char/%/rx_cml_in.lib char/liberty.tcl
+	tclsh char/liberty.tcl $@ build/lib/plain_$*.lib build/char/$*/rx_cml_in.lib
+
+build/verilog/%.v: build/lib/ciopadslice_tt.lib char/verilog_delays.tcl
+	tclsh char/verilog_delays.tcl $* $@ build/lib/ciopadslice_tt.lib
 
 # ----------------------------------------------------------------------
 # Netlists with resistance

@@ -26,6 +26,7 @@ set top       rx_block
 set site          ciopad_slice
 set fillers       {rx_fill_8 rx_fill_4 rx_fill_2 rx_fill_1}
 set column_master rx_fill_2
+set bias_master   bias_mirror
 set utilization   0.80
 set least_width   30.24
 set margin_x      2.88
@@ -149,7 +150,7 @@ foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
 make_tracks TopMetal1 -x_pitch 3.28 -x_offset 1.64 -y_pitch 3.28 -y_offset 1.64
 
 # ----------------------------------------------------------------------
-# Row ends and bias column
+# Row ends, bias column and bias mirrors
 # ----------------------------------------------------------------------
 
 proc fix {inst x y orient} {
@@ -174,17 +175,103 @@ for {set index 0} {$index < $rows} {incr index} {
     lappend columns $column
 }
 
+# The bias mirrors go one to a row, in name order, beside the column
+set mirrors {}
+foreach inst [$block getInsts] {
+    if {[[$inst getMaster] getName] eq $bias_master} {
+        lappend mirrors [list [$inst getName] $inst]
+    }
+}
+if {[llength $mirrors] > $rows} {
+    error "flow: [llength $mirrors] instances of $bias_master for $rows rows"
+}
+set starts {}
+foreach column $columns {
+    lappend starts [expr {[lindex [$column getLocation] 0] + $column_width}]
+}
+set index 0
+foreach entry [lsort -dictionary -index 0 $mirrors] {
+    set inst [lindex $entry 1]
+    set x    [lindex $starts $index]
+    fix $inst $x [expr {$core_y + $index * $site_height}] [lindex $orients $index]
+    lset starts $index [expr {$x + [[$inst getMaster] getWidth]}]
+    incr index
+}
+
 # ----------------------------------------------------------------------
 # Placement
 # ----------------------------------------------------------------------
 
-# A few wide cells make Nesterov placement diverge, so only the initial
-# placement runs, and it leaves the instances without a placed status.
-global_placement -skip_io -skip_nesterov_place
+# Global placement leaves cells this wide at the origin, from where
+# detailed placement cannot spread them, so the flow places the slices
+# itself. Cells whose names end in _K form slice K, and the slices fill
+# the rows in order with the spare width shared out between them.
+set slices {}
 foreach inst [$block getInsts] {
-    if {[$inst getPlacementStatus] eq "NONE"} {
-        $inst setPlacementStatus PLACED
+    if {[$inst getPlacementStatus] ne "NONE"} {
+        continue
     }
+    if {![regexp {_(\d+)$} [$inst getName] -> number]} {
+        error "flow: [$inst getName] has no slice number"
+    }
+    dict lappend slices $number [list [$inst getName] $inst]
+}
+set numbers [lsort -integer [dict keys $slices]]
+set per_row [expr {int(ceil([llength $numbers] / double($rows)))}]
+set end     [expr {$core_x + $core_width - [[[$block findInst endcap_right_0] getMaster] getWidth]}]
+
+for {set index 0} {$index < $rows} {incr index} {
+    set group [lrange $numbers [expr {$index * $per_row}] [expr {($index + 1) * $per_row - 1}]]
+    set used  0
+    foreach number $group {
+        foreach entry [dict get $slices $number] {
+            incr used [[[lindex $entry 1] getMaster] getWidth]
+        }
+    }
+    set x     [lindex $starts $index]
+    set y     [expr {$core_y + $index * $site_height}]
+    set spare [expr {$end - $x - $used}]
+    if {$spare < 0} {
+        error "flow: row $index is [expr {-$spare / double($dbu)}] um short"
+    }
+
+    # A gap of 8k + 7 sites takes one filler of each smaller width, so
+    # every row cell appears in the block, as sign-off asks.
+    set gap [expr {$spare / ([llength $group] + 1) / $site_width}]
+    if {$gap >= 7} {
+        set gap [expr {($gap - 7) / 8 * 8 + 7}]
+    }
+    set gap [expr {$gap * $site_width}]
+    foreach number $group {
+        incr x $gap
+        foreach entry [lsort -index 0 [dict get $slices $number]] {
+            set inst [lindex $entry 1]
+            $inst setOrient [lindex $orients $index]
+            $inst setLocation $x $y
+            $inst setPlacementStatus PLACED
+            incr x [[$inst getMaster] getWidth]
+        }
+    }
+}
+
+# A port whose cells all sit in the bottom or the top row goes on that
+# edge, so that no input runs over another slice.
+set edges {0 bottom}
+dict set edges [expr {$rows - 1}] top
+set sides {}
+foreach bterm [$block getBTerms] {
+    set held {}
+    foreach iterm [[$bterm getNet] getITerms] {
+        set y [lindex [[$iterm getInst] getLocation] 1]
+        lappend held [expr {($y - $core_y) / $site_height}]
+    }
+    set held [lsort -unique $held]
+    if {[llength $held] == 1 && [dict exists $edges $held]} {
+        dict lappend sides [dict get $edges $held] [$bterm getName]
+    }
+}
+dict for {side names} $sides {
+    set_io_pin_constraint -pin_names $names -region $side:*
 }
 
 # Pins stay off the row ends, where the endcaps carry their own metal

@@ -36,7 +36,7 @@ The findings are listed in the following table. Severity is blocker (the part ca
      - rx_cml_in at ss and -40 C. Vbe of npn13G2 is 0.91 to 0.945 V instead of 0.74 V, the emitter node falls to about 0.17 V and a 0.2 V tail leaves saturation. The swing margin was 0.26 to 0.29 V against a 0.25 V floor.
      - major
      - VCM = VDD - 0.05 V, tail Vdsat at most 0.12 V at ss, 0.8 mA into 375 ohm loads and a swing of at least 0.25 V at every corner. The ss rows run at -40 C and at 125 C.
-     - Not built yet (ciopadslice:cell:rx_cml_in)
+     - The bench headroom in signoff/slice.toml on the extracted cells, at tt and ss at -40, 25 and 125 C. At ss and -40 C the tail carries 0.757 to 0.826 mA, the swing is 0.315 V (small input) and the tail Vds 0.169 V (doc/rx_cml_in.rst).
    * - R4
      - Routed block without fillers. NWell gaps of 0.48 um break NW.b (0.62 um), and horizontal rails and bias tracks on Metal2 and Metal4 (vertical in the kit's tech LEF) block the router.
      - major
@@ -76,7 +76,7 @@ The findings are listed in the following table. Severity is blocker (the part ca
 2 Second review
 ===============
 
-A second reading of the plan, by the same method, gave the four cases S1 to S4. The changes made for them were read once more, with short DC decks on the kit's models, which gave T1 to T5. The parts they concern are not built yet, so each rule is written into the pending row of its part in signoff/pending, and the case is checked when that part lands.
+A second reading of the plan, by the same method, gave the four cases S1 to S4. The changes made for them were read once more, with short DC decks on the kit's models, which gave T1 to T5. Each rule of a part not built yet is written into the pending row of that part in signoff/pending, and the case is checked when the part lands. The last column names the run for the parts built so far.
 
 .. list-table::
    :header-rows: 1
@@ -101,12 +101,12 @@ A second reading of the plan, by the same method, gave the four cases S1 to S4. 
      - ss, 1.08 V, -40 C with a DC-coupled CML driver. The inputs sit 25 to 125 mV below the budget, the emitter node falls to 0.08 V and the tail collapses, while benches with inputs centred on VCM pass.
      - major
      - The input is AC-coupled off the chip and rx_term sets the common mode. A replica-biased tail, several emitters per input transistor, and headroom rows run through rx_term from a 50 ohm source at both amplitude limits and with equal inputs.
-     - Not built yet (ciopadslice:cell:rx_cml_in). rx_term is built. The headroom rows cml_* are written in signoff/slice.toml and listed as slice:spec:cml_*.
+     - The bench headroom drives rx_term and rx_cml_in from a 50 ohm source per side at VCM, with VCM and VBN from bias_mirror, at 100 and 400 mV pp and with equal inputs. Its rows cml_* pass at tt and ss at -40, 25 and 125 C on the extracted cells. The least tail current is 0.757 mA (ss, -40 C), the least swing 0.272 V (tt, 125 C, small input) and the least tail Vds 0.169 V (ss, -40 C) (doc/rx_cml_in.rst).
    * - S4
      - bias_mirror at ss cannot deliver VCM = 1.03 V from a follower, and the rx_cml_in rows applied ideal levels, so they pass without a VCM source.
      - major
      - VCM is a mirrored current in about 1 kohm from VDD, which only supplies base currents. Its error at the block's slice count is a row, and the receiver rows take VCM from bias_mirror through rx_term.
-     - Not built yet (ciopadslice:cell:bias_mirror). The rows bias_vcm_error and bias_tail_current are written in signoff/slice.toml and listed as slice:spec:bias_*.
+     - The bench bias_mirror on the extracted cells with four slices on VCM and VBN. VCM is the drop of 4 x IREF in 212.5 ohm from VDD, and its error is at most 2.90 mV (ss, 125 C) against the 10 mV row. The headroom rows take VCM and VBN from bias_mirror (doc/bias_mirror.rst).
    * - T1
      - The window's npn13G2 limits were to come from the model's 1 uA reverse point, but the kit's VBIC model has no base-emitter breakdown, so no limit exists and a 4 V reverse base-emitter passes.
      - major
@@ -121,12 +121,12 @@ A second reading of the plan, by the same method, gave the four cases S1 to S4. 
      - The input amplitude had no reference point. 100 mV pp open-circuit behind 50 ohm leaves the swing below 0.25 V at ss.
      - major
      - The amplitude is stated at the terminated pad, and the bench drives twice that open-circuit.
-     - Not built yet (ciopadslice:cell:rx_cml_in)
+     - The bench headroom drives 0.2 and 0.8 V pp open-circuit per side behind 50 ohm, 100 and 400 mV pp at the pad, and its swing rows pass (doc/rx_cml_in.rst).
    * - T4
      - Rows that could not fail: the tail's Vds had no limit and no probe point, and the window named cml2cmos inputs that its bench left out.
      - minor
      - Vds at least 0.08 V, the emitter node labelled in the top cell, cml2cmos connected in the window bench.
-     - Not built yet (ciopadslice:cell:rx_cml_in, ciopadslice:study:esd_window)
+     - rx_cml_in labels TAIL in its top cell, and the rows cml_vds_* have a floor of 0.08 V and pass. The window bench is not built yet (ciopadslice:study:esd_window).
    * - T5
      - A 1 us on-timer that trips at VDD/2 releases at 0.69 us, short of the row that asks for conduction at 1 us.
      - minor

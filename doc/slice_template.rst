@@ -120,6 +120,14 @@ sites of 0.48 um, and the area is signoff's figure.
      - 170
      - 1233.8
      - 50 ohm rppd from INP and from INN to VCM
+   * - rx_cml_in
+     - 89
+     - 645.9
+     - npn13G2 CML input pair with rppd loads and an NMOS tail (rx_cml_in datasheet)
+   * - bias_mirror
+     - 114
+     - 827.4
+     - VCM and VBN from a 50 uA reference (bias_mirror datasheet)
    * - rx_endcap
      - 83
      - 602.4
@@ -130,8 +138,9 @@ sites of 0.48 um, and the area is signoff's figure.
      - template only
 
 The cells without logic carry no signal pin in Liberty. Their Liberty is
-written from their LEF by char/plain_liberty.tcl (``make lib``), and
-signoff/slice.toml biases their analog ports. The fillers have no bench,
+written from their LEF by char/plain_liberty.tcl, and signoff/slice.toml
+biases their analog ports. char/characterise.tcl adds rx_cml_in from the
+netlist that ``signoff extract`` writes (``make lib``). The fillers have no bench,
 and the configuration gives the reason.
 
 5.1 rx_term
@@ -229,21 +238,25 @@ the drawn MIM sizes, 0.563 pF, and requires the bench within 10 %. The
 ==============
 
 The block rx_block (block/) proves that the cells abut and route. Its
-Verilog holds four rx_term and one rx_endcap at each end of each row.
-block/flow.tcl builds it in OpenROAD. The flow sets two rows, the second
-flipped, fixes the end caps, places rx_term, fills every gap with
-rx_fill_8 to rx_fill_1 and adds TopMetal1 VDD and VSS straps 2.2 um wide
-and 38.8 um apart, joined to the Metal1 rails. TritonRoute then routes the
-signals on Metal2 to Metal4. VDD, VSS, VCM and VBN are connected by
-abutment. One Metal4 strap each for VCM and VBN, over a fixed rx_fill_2
-next to the left end caps, joins the two rows' tracks. block/gds.py writes
-the GDS from the routed DEF and the cells' GDS, and block/picture.py draws
-the picture below (``make block``).
+Verilog holds four slices, each an rx_term whose INP and INN go on to an
+rx_cml_in, with the outputs and the inputs on block pins, one
+bias_mirror in each row with its IREF on a block pin, and one rx_endcap at
+each end of each row. block/flow.tcl builds it in OpenROAD. The flow sets
+two rows, the second flipped, fixes the end caps, a bias column and the
+bias_mirror at the left of each row, places two slices in each row and
+fills every gap with rx_fill_8 to rx_fill_1. It adds TopMetal1 VDD and
+VSS straps 2.2 um wide and at most 40 um apart, joined to the Metal1
+rails, and TritonRoute routes the signals on Metal2 to Metal4. VDD, VSS,
+VCM and VBN are connected by abutment. One Metal4 strap each for VCM and
+VBN, over the bias column, joins the two rows' tracks, so the two
+bias_mirror cells drive them in parallel. block/gds.py writes the GDS from
+the routed DEF and the cells' GDS, and block/picture.py draws the picture
+below (``make block``).
 
 .. image:: images/rx_block.png
    :alt: routed block rx_block, two rows
 
-The block is 291.36 x 35.04 um with 34 instances, 24 of them fillers, and
-every row cell is used. In the run of this landing the router ended with
-no violation, and signoff's routed check passed its DRC (the kit's
-KLayout deck) and LVS (20 devices).
+The block is 465.60 x 35.04 um with 64 instances and every row cell is
+used. In the run of this landing the router ended with no violation, and
+signoff's routed check passed its DRC (the kit's KLayout deck) and LVS
+(56 devices).

@@ -64,12 +64,12 @@ proc draw::overlap {a b} {
     return [list $x1 $y1 $x2 $y2]
 }
 
-proc draw::pin {name layer index use x1 y1 x2 y2} {
+proc draw::pin {name layer index use x1 y1 x2 y2 {class inout}} {
     box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
     label $name c $layer
     select area label
     port make $index
-    port class inout
+    port class $class
     port use $use
     select clear
 }

@@ -67,9 +67,13 @@ proc slice::rail {name} {
 proc slice::begin {cell sites} {
     variable height
     set width [width $sites]
+    # A cell saved by an earlier build keeps its subcells through erase,
+    # so paint and instances are deleted together.
     load $cell -silent
     select top cell
-    erase *
+    select area
+    delete
+    select clear
     box values 0 0 0 0
     units internal
     property FIXED_BBOX [format "0 0 %d %d" [expr {round($width * 200)}] [expr {round($height * 200)}]]

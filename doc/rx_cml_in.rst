@@ -1,0 +1,158 @@
+.. ----------------------------------------------------------------------
+.. rx_cml_in.rst  datasheet of the CML input stage
+.. ----------------------------------------------------------------------
+
+==========================================
+rx_cml_in  npn13G2 CML Input Stage
+==========================================
+
+1 Description
+=============
+
+rx_cml_in is the input stage of the receiver slice. Two npn13G2
+transistors with four emitters each form a differential pair with
+375 ohm rppd loads to VDD, and an lv NMOS tail (40 um, 0.5 um, eight
+fingers) sinks the pair's current from the emitter node TAIL. The tail
+gate is VBN, which bias_mirror sets as a replica, so the tail keeps
+0.8 mA at whatever Vds the corner leaves. OUTP follows INP and OUTN is its
+complement. The input is AC-coupled off the chip and rx_term sets its
+common mode to VCM, so the pair sees 100 to 400 mV pp single-ended at the
+terminated pad around VCM = VDD - 0.05 V.
+
+The cell is 89 sites (42.72 x 15.12 um) on the slice template. Its left
+and right halves are mirror images. The npn13G2 devices are the kit's
+KLayout PCells (klayout/npn_cells.py) read into Magic by
+magic/lib/npn.tcl.
+
+2 Pins
+======
+
+The pins are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Layer
+     - Function
+   * - INP, INN
+     - input
+     - Metal2
+     - differential input from rx_term
+   * - OUTP, OUTN
+     - output
+     - Metal2
+     - collector outputs, VDD down to about VDD - 0.33 V
+   * - VBN
+     - bias
+     - Metal5 track
+     - tail gate from bias_mirror
+   * - VCM
+     - bias
+     - Metal5 track
+     - carried through, not connected inside
+   * - VDD, VSS
+     - supply
+     - Metal1 rails
+     - 1.20 V nominal
+
+The emitter node carries the label TAIL in the top cell, so a bench
+probes it as v(x.TAIL) in the extracted netlist.
+
+3 Headroom budget
+=================
+
+The narrowest point is ss at -40 C with equal inputs, where Vbe is
+highest and the emitter node sits lowest. The tail is an NMOS in triode
+there, and the replica bias holds its current. The tail Vds of the
+extracted cell with equal inputs is 0.359 V at tt, 0.169 V at ss and
+-40 C and 0.327 V at ss and 125 C, against the least of 0.08 V that the
+specification allows.
+
+4 Measured figures
+==================
+
+The figures in the following table come from the bench headroom
+(benches/headroom.sp) on the extracted netlists in ``signoff run
+signoff/slice.toml`` of this landing. rx_term and rx_cml_in are driven
+from a 50 ohm source per side whose DC level is VCM, with VCM and VBN
+from bias_mirror and four slices on one bias_mirror. The amplitudes are
+100 mV pp (small) and 400 mV pp (large) single-ended at the pad, at
+100 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt 25 C
+     - ss -40 C
+     - ss 125 C
+     - Limit
+   * - tail current, small / large / equal (mA)
+     - 0.820 / 0.847 / 0.815
+     - 0.774 / 0.826 / 0.757
+     - 0.776 / 0.805 / 0.771
+     - 0.68 to 0.92
+   * - single-ended swing, small / large (V)
+     - 0.291 / 0.325
+     - 0.315 / 0.351
+     - 0.284 / 0.343
+     - at least 0.25
+   * - tail Vds, equal inputs (V)
+     - 0.359
+     - 0.169
+     - 0.327
+     - at least 0.08
+   * - supply current (mA)
+     - 0.82
+     - 0.76
+     - 0.77
+     - stated only
+   * - delay INP to OUTP, rise / fall (ps)
+     - 5.1 / 7.6
+     - (ss 125 C) 7.1 / 9.7
+     -
+     - stated only
+   * - input capacitance INP, INN (fF)
+     - 32.4
+     -
+     -
+     - stated only
+
+The supply current of rx_cml_in is its tail current, because the loads
+are its only path from VDD, and the table gives the value with equal
+inputs. The delays are the Liberty values at 20 ps input transition and
+6 fF load (lib/ciopadslice_tt.lib and lib/ciopadslice_ss.lib, written by
+char/characterise.tcl on the netlist that ``signoff extract`` writes),
+which signoff's arcs check re-simulates. The rows also hold at tt at -40 C
+and 125 C, which the same run measured. The maximum rate is not measured
+yet and stays on the pending list.
+
+5 Hand calculations
+===================
+
+The swing is the tail current in the load. At tt, the large input
+switches the whole tail, and 0.847 mA in the 374.2 ohm that the rppd
+model gives for the drawn 3 x 4.065 um load makes 0.317 V, 2.5 % under
+the measured 0.325 V, which is read at the peak of the tail current. The
+tail current follows the replica: bias_mirror sends 8 x 50 uA into a
+replica with half the tail, so the tail carries 2 x 8 x 50 uA = 0.800 mA,
+1.9 % under the 0.815 mA measured with equal inputs at tt. Both agree
+well inside a factor of two, and the sense of each is as designed.
+
+6 Verification
+==============
+
+signoff's drc, abutment, lvs, pex, lef, original, logic, liberty, arcs,
+rebuilt and routed checks pass for rx_cml_in in ``signoff run
+signoff/slice.toml``, and the kit's KLayout LVS deck matches it
+(``make klvs``). The logic check runs the extracted cell with its
+bias_mirror fixture and the input and output levels of signoff/slice.toml
+(inputs VDD - 0.15 to VDD + 0.05 V, outputs at most VDD - 0.2 V low and
+at least VDD - 0.05 V high). The planted fault rx_inputs_swapped
+(tests/faults/rx_inputs_swapped.patch), which swaps INP and INN in the
+layout script, is caught by the logic check (OUTP at 1.2 V where the
+model says 0).
+
+The ESD window of the inputs is not benched yet (pending list).

@@ -15,6 +15,8 @@ The cells in this release are listed below.
 | esd_dual_c | ESD dual diode, cut pieces with the rail pieces shifted (style C) |
 | esd_dual_d | ESD dual diode, tapered upper cathodes (style D) |
 | rx_term    | Slice row cell, 2 x 50 ohm rppd termination from INP and INN to VCM |
+| rx_cml_in  | Slice row cell, npn13G2 CML input pair with rppd loads and a replica-biased NMOS tail |
+| bias_mirror | Slice row cell, VCM and VBN from a 50 uA reference |
 | rx_endcap  | Slice row end cap, ends the bias tracks, MIM on VCM and NMOS gate on VBN |
 | rx_fill_1, _2, _4, _8 | Slice row fillers |
 
@@ -29,7 +31,7 @@ Two commands set up and run everything on a fresh machine. They are run from the
 | `make`      | Installs what is missing (`tools/install.sh`), then builds the SPICE, GDS and LEF views, the klayout-pex netlists, the Liberty of the slice cells and the routed block |
 | `make test` | Runs `make`, the tests, the kit's KLayout LVS, the layer check and `signoff run` on signoff/pad.toml and signoff/slice.toml |
 
-Views are written to build/ and are never committed. Magic's resistance extraction fails on the diode cells, so `make pex` writes their netlists with resistance and capacitance by klayout-pex (tools/kpex.sh), and signoff signs off those netlists. `make lib` writes the Liberty of the slice cells without logic from their LEF, and `make block` places and routes the block in OpenROAD and writes its GDS and picture. `make lef-commit` copies the built LEF abstracts and Liberty into lef/ and lib/. CI runs `.ci/run`, which calls the same targets under a one-hour limit and prints the pending list at the end.
+Views are written to build/ and are never committed. Magic's resistance extraction fails on the diode cells, so `make pex` writes their netlists with resistance and capacitance by klayout-pex (tools/kpex.sh), and signoff signs off those netlists. `make lib` writes the Liberty of the slice cells without logic from their LEF and characterises rx_cml_in in ngspice on the netlist that `signoff extract` writes (char/), and `make block` places and routes the block in OpenROAD and writes its GDS and picture. `make lef-commit` copies the built LEF abstracts, Liberty and generated Verilog into lef/, lib/ and verilog/. CI runs `.ci/run`, which calls the same targets under a one-hour limit and prints the pending list at the end.
 
 ## 3 Tools
 
@@ -77,7 +79,8 @@ The repository is organized as follows.
 | lef/            | Committed LEF abstracts and the slice site             |
 | lib/            | Committed Liberty of the slice cells                   |
 | verilog/        | Verilog models of the slice cells                      |
-| char/           | Liberty writers                                        |
+| char/           | Characteriser and Liberty and Verilog writers          |
+| klayout/        | KLayout generator of the npn13G2 devices               |
 | benches/        | ngspice decks of the slice benches                     |
 | block/          | Verilog and OpenROAD and KLayout scripts of the routed block |
 | signoff/        | Sign-off configurations (pad.toml, slice.toml) and the pending list |
@@ -86,4 +89,4 @@ The repository is organized as follows.
 | tests/cases/    | Test inputs written for this project                   |
 | tests/fixtures/ | Test inputs taken from elsewhere                       |
 | tests/faults/   | Deliberate test bug patches, planted by signoff in a copy |
-| doc/            | Datasheets (esd_dual.rst, slice_template.rst), BEOL capacitance study (beol_study.rst), current-spreading study (current_spreading.rst) and review table (design_review.rst) |
+| doc/            | Datasheets (esd_dual.rst, slice_template.rst, rx_cml_in.rst, bias_mirror.rst), BEOL capacitance study (beol_study.rst), current-spreading study (current_spreading.rst) and review table (design_review.rst) |
