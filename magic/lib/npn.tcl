@@ -31,8 +31,8 @@ proc npn::cell {nx} {
     return npn13G2_nx$nx
 }
 
-# Writes the device when its files are missing. Nothing refreshes them
-# after a change of the generator, so a build rule must remove them.
+# Writes the device when its files are missing. The Makefile rewrites
+# them when the generator changes.
 proc npn::files {nx} {
     variable folder
     variable script
@@ -107,13 +107,6 @@ proc npn::place {name nx x y {orient N}} {
     lassign [transform [dict get $found outline] $orient 0 0] x1 y1
     set origin_x [draw::snap [expr {$x - $x1}]]
     set origin_y [draw::snap [expr {$y - $y1}]]
-
-    # 'erase *' leaves subcells, so an instance of this name from an
-    # earlier run of the cell script is removed before placing.
-    if {[instance list exists $name] ne ""} {
-        select cell $name
-        delete
-    }
 
     box values 0 0 0 0
     getcell $device child 0 0 parent $origin_x $origin_y [lindex [dict get $orients $orient] 0]
