@@ -13,7 +13,7 @@ Style D of the dual diode (esd_dual_d) pulls the rail-side metal away from the P
 
 The BEOL capacitance of a style is the sum of the extracted wiring capacitors between PAD and every AC-ground net. In Magic's extraction the substrate is tied to VSS by the cell's P+ ring, so the ground nets are VDD and VSS. klayout-pex keeps the substrate apart as VSUBS, which is then a third ground net. Junction capacitance sits in the diode models and is not part of this sum. It enters only the 1 MHz AC comparison of section 2.5.
 
-The study is the bench beol in signoff/pad.toml (tools/beol_bench.tcl). The netlist that signoff signs off for these cells is klayout-pex's (make pex), so the bench has every style extracted by Magic through ``signoff extract`` with -D pex=, which gives signoff's own Magic netlist. A fault planted in the layout therefore reaches the figures. The bench then builds and extracts the variants itself, and reads the klayout-pex figures of section 2.4 from the signed-off netlist. Styles B and C (esd_dual_b and esd_dual_c) are printed beside A and D. Signoff runs the bench once per corner. Only the AC part depends on the corner, so the bench is marked no_corners.
+The study is the bench beol in signoff/pad.toml (study/beol_bench.tcl). The netlist that signoff signs off for these cells is klayout-pex's (make pex), so the bench has every style extracted by Magic through ``signoff extract`` with -D pex=, which gives signoff's own Magic netlist. A fault planted in the layout therefore reaches the figures. The bench then builds and extracts the variants itself, and reads the klayout-pex figures of section 2.4 from the signed-off netlist. Styles B and C (esd_dual_b and esd_dual_c) are printed beside A and D. Signoff runs the bench once per corner. Only the AC part depends on the corner, so the bench is marked no_corners.
 
 Each taper gain comes from a variant of esd_dual_d that is built by the same generator with one metal's cathode offset set to zero (tools/magic.sh with CIOPAD_FLAT_METAL) and extracted by ``signoff extract``. The gain is the variant's PAD capacitance less C_D, in percent of C_A.
 
@@ -67,7 +67,7 @@ Metal5  234.5              20.64
 2.3 Equation (1) against extraction
 -----------------------------------
 
-Equation (1) of the paper, C_M = e0 * ed * t_m / d_s, is evaluated per metal with t_m and ed read from the kit's typical interconnect stack (sg13g2_typ.itf in the kit's parasitics folder) and d_s measured on the drawn layout (tools/beol_geometry.py, the PAD-to-VDD space with the longest facing run). The Magic column is the kit's nominal sidewall rule, cap / (d_s + offset). The extracted column is the PAD-to-VDD capacitance of a copy of the cell that holds that metal alone, extracted by Magic with signoff's settings (tools/extract.sh), divided by the facing length. The comparison is printed only and gates nothing.
+Equation (1) of the paper, C_M = e0 * ed * t_m / d_s, is evaluated per metal with t_m and ed read from the kit's typical interconnect stack (sg13g2_typ.itf in the kit's parasitics folder) and d_s measured on the drawn layout (study/beol_geometry.py, the PAD-to-VDD space with the longest facing run). The Magic column is the kit's nominal sidewall rule, cap / (d_s + offset). The extracted column is the PAD-to-VDD capacitance of a copy of the cell that holds that metal alone, extracted by Magic with signoff's settings (tools/extract.sh), divided by the facing length. The comparison is printed only and gates nothing.
 
 The per-metal coupling in aF per um of facing length is given in the following table.
 
@@ -96,7 +96,7 @@ klayout-pex 0.6.12 with its 2.5D engine reads 46 % less than Magic on A and 33 %
 2.5 The kit's ESD pair
 ----------------------
 
-The PAD capacitance including the junctions was measured in ngspice AC at 1 MHz with PAD at VDD - 0.05 V (tools/pad_cap.tcl), beside that of the kit's diodevdd_4kv and diodevss_4kv at the same bias. The following table gives it at the three corners of signoff/pad.toml. This is a comparison, not a pass mark.
+The PAD capacitance including the junctions was measured in ngspice AC at 1 MHz with PAD at VDD - 0.05 V (study/pad_cap.tcl), beside that of the kit's diodevdd_4kv and diodevss_4kv at the same bias. The following table gives it at the three corners of signoff/pad.toml. This is a comparison, not a pass mark.
 
 =======  ===========  ===========  ==============  ========  ========
 Corner   A (fF)       D (fF)       Kit pair (fF)   A / kit   D / kit
@@ -106,7 +106,7 @@ ss       543.4        278.4        116.9           4.65      2.38
 ff       525.1        260.1        101.5           5.17      2.56
 =======  ===========  ===========  ==============  ========  ========
 
-With the wiring capacitors removed from the extracted netlist, the 20 antenna diodes of either cell give 118.1 fF at tt (a separate run of tools/pad_cap.tcl on the same netlists), near the kit pair's 108.2 fF. The difference to the kit pair is therefore the wiring of section 2.1. With the junctions included, D is 49.8 % below A at tt.
+With the wiring capacitors removed from the extracted netlist, the 20 antenna diodes of either cell give 118.1 fF at tt (a separate run of study/pad_cap.tcl on the same netlists), near the kit pair's 108.2 fF. The difference to the kit pair is therefore the wiring of section 2.1. With the junctions included, D is 49.8 % below A at tt.
 
 3 Verification
 ==============

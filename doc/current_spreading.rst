@@ -17,12 +17,12 @@ The figures are the largest over the smallest current, over the ten segments of 
 
 The netlist is the one that signoff signs off, written by klayout-pex 2.5D with resistance and capacitance (tools/kpex.sh), because Magic's resistance extraction fails on these cells. The study works on its own copy. The kit's antenna diodes are fitted in reverse bias only, and their series resistance gives kilohms per segment. The copy therefore replaces every dpantenna by diodevdd_mod and every dantenna by diodevss_mod from the kit's ESD model file, with the same area and perimeter. The unchanged netlist is run at the same source amplitude and printed beside, always at 25 C. On the antenna models ngspice 45 makes no progress on its pulse at 125 C (seen with the tt and with the ss libraries) and stops with a timestep too small at -40 C (ff, in the first signoff run of this landing), while at 25 C each run ends in about 10 s. A run of the rewritten netlist in which less than 99 % of the PAD current flows in the intended diode fails.
 
-The study is the bench tlp in signoff/pad.toml (tools/tlp_bench.tcl, with the procedures in tools/tlp.tcl). signoff runs it at the tt, ss and ff corners. Each run is a transient of 90 ns in ngspice with the KLU solver and one thread.
+The study is the bench tlp in signoff/pad.toml (study/tlp_bench.tcl, with the procedures in study/tlp.tcl). signoff runs it at the tt, ss and ff corners. Each run is a transient of 90 ns in ngspice with the KLU solver and one thread.
 
 2 Results
 =========
 
-Unless a table says otherwise, the figures of this section come from one run of the bench alone at 25 C with the kit's typical diode models, on the netlists of ``make pex`` at the landing of this study (``tclsh tools/tlp_bench.tcl -netlist CELLS.spice -header HEADER``, HEADER holding ``.lib cornerDIO.lib dio_tt``).
+Unless a table says otherwise, the figures of this section come from one run of the bench alone at 25 C with the kit's typical diode models, on the netlists of ``make pex`` at the landing of this study (``tclsh study/tlp_bench.tcl -netlist CELLS.spice -header HEADER``, HEADER holding ``.lib cornerDIO.lib dio_tt``).
 
 2.1 Segment and finger ratios
 -----------------------------

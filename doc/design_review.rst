@@ -176,7 +176,7 @@ Magic's resistance extraction fails on the diode cells, so the current-spreading
      - Scope of extracted. Benches that read capacitance from SIGNOFF_NETLIST would silently move from Magic to kpex.
      - major
      - The BEOL bench asks signoff extract for Magic's netlist with -D pex= and reads the kpex netlist only for its kpex rows.
-     - tools/beol_bench.tcl, row beol_kpex_reduction
+     - study/beol_bench.tcl, row beol_kpex_reduction
    * - P7
      - kpex writes the ports in its own order, and a bench that instantiates by position would swap PAD and a rail.
      - major
@@ -186,7 +186,7 @@ Magic's resistance extraction fails on the diode cells, so the current-spreading
      - Running Magic from the project to get a C netlist would copy signoff's extraction.
      - minor
      - signoff extract with -D pex= gives Magic's netlist, so no extraction script is copied.
-     - tools/beol_bench.tcl
+     - study/beol_bench.tcl
    * - P9
      - kpex names diode instances X$1, X$2 in no fixed order, so a segment could not be found by name.
      - major

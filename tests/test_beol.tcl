@@ -3,14 +3,14 @@
 # ----------------------------------------------------------------------
 
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
-source [file join $test::root tools beol.tcl]
+source [file join $test::root study beol.tcl]
 
 set cases  [file join $test::root tests cases]
 set kit    [file join [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}] ihp-sg13g2]
 set itf    [file join $kit libs.tech parasitics itf sg13g2_typ.itf]
 set rules  [file join $kit libs.tech magic ihp-sg13g2-extract.tech]
 set tclsh  [info nameofexecutable]
-set bench  [file join $test::root tools beol_bench.tcl]
+set bench  [file join $test::root study beol_bench.tcl]
 
 proc near {value expected tolerance} {
     if {abs($value - $expected) > $tolerance} {
@@ -217,12 +217,12 @@ case beol_metal1_by_hand {
     assert {[file isfile $gds]} "no $gds, run make gds"
     set folder [scratch beol/metal1]
 
-    set result [run $python tools/beol_geometry.py --facing --metal Metal1 --cathode VDD $gds]
+    set result [run $python study/beol_geometry.py --facing --metal Metal1 --cathode VDD $gds]
     expect_exit $result 0
     if {![regexp -line {^Metal1 VDD (\S+) (\S+) } [dict get $result output] -> space length]} {
         error "no Metal1 row: [dict get $result output]"
     }
-    expect_exit [run $python tools/beol_geometry.py --layer-only Metal1 --out $folder/esd_dual_a.gds $gds] 0
+    expect_exit [run $python study/beol_geometry.py --layer-only Metal1 --out $folder/esd_dual_a.gds $gds] 0
     expect_exit [run bash tools/extract.sh $folder/esd_dual_a.gds esd_dual_a $folder/metal1.spice] 0
     set extracted [expr {1e15 * [dict get [beol::read_caps $folder/metal1.spice esd_dual_a] {PAD VDD}]}]
 

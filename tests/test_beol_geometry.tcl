@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# test_beol_geometry.tcl  tests of tools/beol_geometry.py
+# test_beol_geometry.tcl  tests of study/beol_geometry.py
 # ----------------------------------------------------------------------
 
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
@@ -8,7 +8,7 @@ source [file join $test::root magic lib esd_dual.tcl]
 set python_exe [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "/opt/eda/bin/python3"}]
 set pdk_root   [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
 set magicrc    [file join $pdk_root ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
-set tool       [file join $test::root tools beol_geometry.py]
+set tool       [file join $test::root study beol_geometry.py]
 set gds_layers [file join $test::root tools gds_layers.py]
 set generator  [file join $test::root tests cases beol_cells.py]
 set folder     [scratch beol_geometry]

@@ -1,11 +1,11 @@
 # ----------------------------------------------------------------------
-# test_pad_cap.tcl  tests of tools/pad_cap.tcl on small netlists
+# test_pad_cap.tcl  tests of study/pad_cap.tcl on small netlists
 # ----------------------------------------------------------------------
 
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
 set tclsh    [info nameofexecutable]
-set tool     [file join $test::root tools pad_cap.tcl]
+set tool     [file join $test::root study pad_cap.tcl]
 set cases    [file join $test::root tests cases]
 set folder   [scratch pad_cap]
 set pdk_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]

@@ -3,12 +3,12 @@
 # ----------------------------------------------------------------------
 
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
-source [file join $test::root tools tlp.tcl]
+source [file join $test::root study tlp.tcl]
 
 set cases    [file join $test::root tests cases]
 set cell     [file join $cases tlp_cell.spice]
 set tclsh    [info nameofexecutable]
-set bench    [file join $test::root tools tlp_bench.tcl]
+set bench    [file join $test::root study tlp_bench.tcl]
 set pdk_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
 set models   [file join $pdk_root ihp-sg13g2 libs.tech ngspice models]
 

@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------
 #
 # Run by signoff as the bench tlp on esd_dual_a to esd_dual_d, or alone:
-#     tclsh tools/tlp_bench.tcl -netlist CELLS.spice -header HEADER ?-dir FOLDER?
+#     tclsh study/tlp_bench.tcl -netlist CELLS.spice -header HEADER ?-dir FOLDER?
 #         ?-styles A,B? ?-amps 1? ?-temp 25?
 
 source [file join [file dirname [file normalize [info script]]] tlp.tcl]

@@ -8,7 +8,7 @@ import sys
 
 import klayout.db as db
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "tools"))
 from gds_layers import TableError, default_table_file, read_table  # noqa: E402
 
 METALS    = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]

@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------
 #
 # Run by signoff as the bench beol on esd_dual_a to esd_dual_d, or alone:
-#     tclsh tools/beol_bench.tcl ?-netlist CELLS.spice? ?-dir FOLDER? ?-parts base,feol,...?
+#     tclsh study/beol_bench.tcl ?-netlist CELLS.spice? ?-dir FOLDER? ?-parts base,feol,...?
 
 source [file join [file dirname [file normalize [info script]]] beol.tcl]
 source [file join [file dirname [file normalize [info script]]] tlp.tcl]
@@ -194,7 +194,7 @@ proc part_taper {} {
 # Returns METAL -> {D_S LENGTH} of the PAD-to-VDD facing edges of CELL.
 proc facing {cell} {
     global python
-    set output [shell $python tools/beol_geometry.py --facing --cathode VDD build/gds/$cell.gds]
+    set output [shell $python study/beol_geometry.py --facing --cathode VDD build/gds/$cell.gds]
     set rows [split [string trim $output] \n]
     if {[lindex $rows 0] ne "metal net d_s_um length_um min_um total_um"} {
         error "beol_geometry.py printed no facing table for $cell"
@@ -214,7 +214,7 @@ proc layer_coupling {cell metal} {
     global python folder
     set gds [file join $folder layer $cell $metal $cell.gds]
     set out [file join $folder layer $cell $metal $cell.spice]
-    shell $python tools/beol_geometry.py --layer-only $metal --out $gds build/gds/$cell.gds
+    shell $python study/beol_geometry.py --layer-only $metal --out $gds build/gds/$cell.gds
     shell bash tools/extract.sh $gds $cell $out
     set caps [beol::read_caps $out $cell]
     if {![dict exists $caps {PAD VDD}]} {
@@ -305,7 +305,7 @@ proc pad_cap {name args} {
     if {[info exists env(SIGNOFF_VDD)]} {
         lappend options -vdd $env(SIGNOFF_VDD)
     }
-    set output [shell tclsh tools/pad_cap.tcl {*}$options {*}$args]
+    set output [shell tclsh study/pad_cap.tcl {*}$options {*}$args]
     if {![regexp -line "^${name}_c_ff = (\\S+)$" $output -> value]
         || ![string is double -strict $value] || $value <= 0} {
         error "pad_cap.tcl printed no $name capacitance: [lindex [split [string trim $output] \n] end]"

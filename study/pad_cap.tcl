@@ -3,8 +3,8 @@
 # ----------------------------------------------------------------------
 
 set usage [join {
-    "usage: tclsh tools/pad_cap.tcl ?-header FILE? ?-vdd VOLTS? ?-temp CELSIUS? ?-dir RUNDIR? NETLIST CELL"
-    "       tclsh tools/pad_cap.tcl ?-header FILE? ?-vdd VOLTS? ?-temp CELSIUS? ?-dir RUNDIR? -kit"
+    "usage: tclsh study/pad_cap.tcl ?-header FILE? ?-vdd VOLTS? ?-temp CELSIUS? ?-dir RUNDIR? NETLIST CELL"
+    "       tclsh study/pad_cap.tcl ?-header FILE? ?-vdd VOLTS? ?-temp CELSIUS? ?-dir RUNDIR? -kit"
 } \n]
 
 set root      [file dirname [file dirname [file normalize [info script]]]]

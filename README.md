@@ -4,7 +4,9 @@ IHP SG13G2 high-speed input cells for an optical-link receiver
 
 ## 1 Description
 
-ciopadslice is a library of input cells for the IHP SG13G2 process. It contains low-capacitance ESD dual diodes, a pad, an RC rail clamp, input termination, bias cells and CML receiver slices built on the npn13G2 transistor. The dual diodes come in four metal styles after the paper "RF/High-Speed I/O ESD Protection: Co-optimizing Strategy Between BEOL Capacitance and HBM Immunity in Advanced CMOS Process". Each style trades the capacitance of the metal stack above the diodes against HBM robustness.
+ciopadslice is a library of input cells for the IHP SG13G2 process. This release contains low-capacitance ESD dual diodes in four metal styles, an input termination, a bias cell and a CML input stage built on the npn13G2 transistor, with the row end cap and fillers that place them in a routed block. The dual-diode styles follow the paper "RF/High-Speed I/O ESD Protection: Co-optimizing Strategy Between BEOL Capacitance and HBM Immunity in Advanced CMOS Process", and each trades the capacitance of the metal stack above the diodes against HBM robustness.
+
+The bond pad (pad_rx), the RC rail clamp (clamp_rc), the CML-to-CMOS converter (cml2cmos) and the demonstrator inputs (rx_demo_a and rx_demo_d) are planned and not drawn yet. They stand in signoff/pending until they are built.
 
 The cells in this release are listed below.
 
@@ -84,6 +86,7 @@ The repository is organized as follows.
 | benches/        | ngspice decks of the slice benches                     |
 | block/          | Verilog and OpenROAD and KLayout scripts of the routed block |
 | signoff/        | Sign-off configurations (pad.toml, slice.toml) and the pending list |
+| study/          | BEOL capacitance and current-spreading studies, their benches and readers |
 | tools/          | Installer and build and check scripts                  |
 | tests/          | Tcl test suite (all.tcl)                               |
 | tests/cases/    | Test inputs written for this project                   |
