@@ -31,7 +31,7 @@ LIB        := $(CORNERS:%=build/lib/ciopadslice_%.lib)
 PLAIN_LEF  := $(PLAIN_CELLS:%=build/lef/%.lef)
 VERILOG    := $(LOGIC_CELLS:%=build/verilog/%.v)
 DEVICES    := build/gds/devices/npn13G2_nx4.gds
-CHAR       := char/characterise.tcl char/ngspice.tcl char/toml.tcl
+CHAR       := char/characterise.tcl char/ngspice.tcl char/toml.tcl char/toml_json.py
 
 .PHONY: all install views spice gds lef pex lib block lef-commit tests klvs layers signoff test clean
 .DELETE_ON_ERROR:

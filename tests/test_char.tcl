@@ -308,6 +308,23 @@ case char_unknown_cell {
     expect_exit [run $tclsh $char/characterise.tcl -corner tt rx_unknown] 1 {no logic is known for rx_unknown}
 }
 
+case char_config_missing {
+    expect_exit [characterise config_missing {} {*}$small -config $folder/absent.toml] 1 \
+        {cannot read .*/absent\.toml: no such file or directory$}
+}
+
+case char_config_garbled {
+    expect_exit [with_config config_garbled {{kit  = "ihp-sg13g2"} {kit  = "ihp-sg13g2" "sg13g2"}}] 1 \
+        {config_garbled\.toml: Expected newline or end of document after a statement \(at line 6, column 21\)$}
+}
+
+case char_no_python {
+    set options [list -corner tt -config $config -library $folder/plain_tt.lib -lef $cases/char_cell.lef \
+                     -netlist rx_cml_in=$cell -dir $folder/no_python -output $folder/no_python.lib]
+    set result [run -env [list PYTHON_EXE $folder/nopython] $tclsh $char/characterise.tcl {*}$options {*}$small rx_cml_in]
+    expect_exit $result 1 {char_config\.toml: cannot run .*/nopython: couldn't execute}
+}
+
 # ----------------------------------------------------------------------
 # Liberty
 # ----------------------------------------------------------------------
@@ -438,16 +455,39 @@ case toml_strings_and_tables {
     assert {[lmap entry [dict get $document t] {dict get $entry f}] eq {-1.5e3 2}} "array of tables"
 }
 
+case toml_dates_as_text {
+    set document [toml::read $cases/toml_dates.toml]
+    assert {[dict get $document stamp] eq "1979-05-27T07:32:00+00:00"} "offset date-time [dict get $document stamp]"
+    assert {[dict get $document local] eq "1979-05-27T07:32:00"} "local date-time [dict get $document local]"
+    assert {[dict get $document day] eq "1979-05-27"} "local date [dict get $document day]"
+    assert {[dict get $document run time] eq "07:32:00"} "local time [dict get $document run time]"
+}
+
 expect_fail toml_key_twice {
     toml::parse "a = 1\na = 2\n" twice
-} {^twice:2: key a is given twice$}
+} {^twice: Cannot overwrite a value \(at line 2, column 6\)$}
 
 expect_fail toml_unterminated_string {
     toml::parse "a = \"open\n" open
-} {^open:1: unterminated string$}
+} {^open: Illegal character '\\n' \(at line 1, column 10\)$}
 
 expect_fail toml_value_after_value {
     toml::parse "a = 1 2\n" after
-} {^after:1: unexpected '2' after a value$}
+} {^after: Expected newline or end of document after a statement \(at line 1, column 7\)$}
+
+expect_fail toml_missing_file {
+    toml::read $folder/absent.toml
+} {^cannot read .*/absent\.toml: no such file or directory$}
+
+expect_fail toml_no_python {
+    set saved [array get env PYTHON_EXE]
+    set env(PYTHON_EXE) $folder/nopython
+    try {
+        toml::parse "a = 1\n" nopython
+    } finally {
+        unset env(PYTHON_EXE)
+        array set env $saved
+    }
+} {^nopython: cannot run .*/nopython: couldn't execute ".*/nopython": no such file or directory$}
 
 finish
