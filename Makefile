@@ -10,6 +10,11 @@ XSCHEMRC   := $(KIT)/libs.tech/xschem/xschemrc
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PDK_ROOT PDK PYTHON_EXE
 
+# Parallel jobs from the machine's cores; the two corners of the
+# characterisation share them.
+JOBS         ?= $(shell nproc 2>/dev/null || echo 2)
+CHAR_WORKERS := $(shell echo $$(( $(JOBS) / 2 > 1 ? $(JOBS) / 2 : 1 )))
+
 PAD_CELLS  := esd_dual_a esd_dual_b esd_dual_c esd_dual_d
 FILLERS    := rx_fill_1 rx_fill_2 rx_fill_4 rx_fill_8
 SLICE_CELLS := rx_term rx_endcap rx_cml_in bias_mirror $(FILLERS)
@@ -42,7 +47,10 @@ all: install views
 install:
 	bash tools/install.sh
 
-views: spice gds lef pex lib block
+# The klayout-pex runs, the characterisation and the block are
+# independent of one another, so they run side by side.
+views: spice gds lef
+	$(MAKE) -j $(JOBS) pex lib block
 
 # ----------------------------------------------------------------------
 # Schematic netlists
@@ -104,7 +112,7 @@ build/extracted/%.spice: build/gds/%.gds build/spice/%.spice signoff/slice.toml
 
 build/char/%/rx_cml_in.lib: build/extracted/rx_cml_in.spice build/extracted/bias_mirror.spice \
         build/lib/plain_%.lib build/lef/rx_cml_in.lef signoff/slice.toml $(CHAR)
-	tclsh char/characterise.tcl -corner $* rx_cml_in
+	tclsh char/characterise.tcl -corner $* -workers $(CHAR_WORKERS) rx_cml_in
 
 build/lib/ciopadslice_%.lib: build/lib/plain_%.lib build/char/%/rx_cml_in.lib char/liberty.tcl
 	tclsh char/liberty.tcl $@ build/lib/plain_$*.lib build/char/$*/rx_cml_in.lib
@@ -118,8 +126,7 @@ build/verilog/%.v: build/lib/ciopadslice_tt.lib char/verilog_delays.tcl
 
 # Magic's resistance extraction fails on the diode cells, so klayout-pex
 # writes the netlists that signoff/pad.toml signs off.
-pex:
-	$(MAKE) -j 2 $(PEX)
+pex: $(PEX)
 
 build/pex/%.spice: build/gds/%.gds build/spice/%.spice tools/kpex.sh tools/pex_names.py
 	bash tools/kpex.sh $< $* build/spice/$*.spice $@
@@ -165,10 +172,17 @@ layers: $(GDS)
 	tclsh tools/layers.tcl -inside prBoundary.boundary -equal "Activ pSD nSD NWell" $(PAD_CELLS)
 	tclsh tools/layers.tcl $(SLICE_CELLS)
 
+# Both configurations run side by side, and each one's output is printed
+# whole when it ends, so its verdict stays its last line.
 signoff: views
+	mkdir -p build/log
 	status=0; \
-	signoff run signoff/pad.toml   || status=1; \
-	signoff run signoff/slice.toml || status=1; \
+	signoff run signoff/pad.toml   > build/log/signoff_pad.out 2>&1 & pad=$$!; \
+	signoff run signoff/slice.toml > build/log/signoff_slice.out 2>&1 & slice=$$!; \
+	wait $$slice || status=1; \
+	cat build/log/signoff_slice.out; \
+	wait $$pad || status=1; \
+	cat build/log/signoff_pad.out; \
 	exit $$status
 
 # Every part runs, so the log holds the sign-off verdict after a failure.
