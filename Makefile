@@ -33,7 +33,7 @@ VERILOG    := $(LOGIC_CELLS:%=build/verilog/%.v)
 DEVICES    := build/gds/devices/npn13G2_nx4.gds
 CHAR       := char/characterise.tcl char/ngspice.tcl char/toml.tcl
 
-.PHONY: all install views spice gds lef pex lib block lef-commit tests klvs layers signoff test clean
+.PHONY: all install views spice gds lef pex lib block lef-commit tests klvs layers npn signoff test clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -165,6 +165,11 @@ layers: $(GDS)
 	tclsh tools/layers.tcl -inside prBoundary.boundary -equal "Activ pSD nSD NWell" $(PAD_CELLS)
 	tclsh tools/layers.tcl $(SLICE_CELLS)
 
+# Both extractors see only the emitter size, so every placed npn13G2 is
+# compared shape for shape with a fresh kit PCell.
+npn: $(NPN_CELLS:%=build/gds/%.gds)
+	timeout --kill-after=10 300 $(PYTHON_EXE) tools/npn_check.py $^
+
 signoff: views
 	status=0; \
 	signoff run signoff/pad.toml   || status=1; \
@@ -177,6 +182,7 @@ test: all
 	$(MAKE) tests   || status=1; \
 	$(MAKE) klvs    || status=1; \
 	$(MAKE) layers  || status=1; \
+	$(MAKE) npn     || status=1; \
 	$(MAKE) signoff || status=1; \
 	exit $$status
 

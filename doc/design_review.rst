@@ -198,10 +198,14 @@ Magic's resistance extraction fails on the diode cells, so the current-spreading
      - The solver is stated in the study, and one pulse is compared with the default solver.
      - doc/current_spreading.rst, section 3
 
-4 Review of the first landing
-=============================
+4 Review of the landings
+========================
 
-The first landing of esd_dual_a and esd_dual_d was run from a clean clone, its layout was measured on the built GDS, and a draw of 16 one-fault mutants (seed 20261222) was run through the kit's KLayout LVS deck. This gave the findings in the following table. The two mutants of L3 and L4 were made again on the present layout in a scratch copy and run with ``signoff run signoff/pad.toml --only drc,lvs`` and tools/klvs.tcl. Those runs are not part of CI.
+The first landing of esd_dual_a and esd_dual_d was run from a clean clone, its layout was measured on the built GDS, and a draw of 16 one-fault mutants (seed 20261222) was run through the kit's KLayout LVS deck. This gave L1 to L4. The two mutants of L3 and L4 were made again on the present layout in a scratch copy and run with ``signoff run signoff/pad.toml --only drc,lvs`` and tools/klvs.tcl. Those runs are not part of CI.
+
+A second draw of 24 one-fault mutants (seed 20261223) was made on the built rx_cml_in, bias_mirror, rx_term, rx_endcap, esd_dual_b and esd_dual_c. It deleted vias, contacts and metal, cut wires, bridged nets and moved device shapes, and each mutant was run through signoff's drc and lvs and the kit's KLayout LVS deck. These runs caught 17 mutants. The seven that passed all three are L5 to L11. Only L5 was made again here, as a test copy. The severity of L6 to L11 was reasoned from the layout scripts and the counts of the draw, and no run was made on those mutants.
+
+The findings are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -232,6 +236,41 @@ The first landing of esd_dual_a and esd_dual_d was run from a clean clone, its l
      - minor
      - None. Deleted in the GDS with its vias left, signoff's DRC fails it with 752 M2.c1 and 752 V2.c1 errors, so signoff's drc catches that case. Erased in the layout script, Magic removes the 752 Via1 and 752 Via2 cuts as well, and DRC, signoff's LVS and the kit's deck all pass. No check sees that case.
      - The runs of this section. Named in the datasheet's list of what is not checked.
+   * - L5
+     - rx_cml_in with the second emitter window (EmWind) of the left npn13G2 (Q1) moved 0.1 um in x, off the centre of its opening and 0.05 um past the device's HeatTrans mark. Both extractors still see a 0.07 x 0.9 um emitter, so drc, lvs and the kit's deck passed it.
+     - major
+     - The device no longer has the kit's npn13G2 geometry and no longer matches its partner Q2. tools/npn_check.py (``make npn``, run by ``make test``) compares every placed npn13G2 of rx_cml_in and bias_mirror with a fresh kit PCell of the same emitter count, layer by layer by XOR in the device's frame. The parent's shapes over a device count on every layer but the metals, vias and prBoundary, and a device mark (TRANS, EmWind, HeatTrans) outside every placed device fails. The built layout needed no change.
+     - ``make npn``, which found Q1 and Q2 of rx_cml_in and Q1 of bias_mirror equal to the PCell on 14 layers and 9 texts each. tests/test_npn_check.tcl, where a copy of rx_cml_in with this window moved fails with an EmWind XOR of 0.126 um2, the same window moved one 5 nm grid step fails with 0.009 um2, and a three-emitter device under Q1 fails.
+   * - L6
+     - esd_dual_b with one of the 143 contacts of the VSS tap stripe beside down-diode finger 0, segment 4, deleted. The stripe keeps 142 contacts to VSS, so both LVS runs matched it.
+     - minor
+     - None. The tap stripe is the down diode's anode contact, on the current path of a negative zap. One contact in 143 is a loss of 0.7 % on that path. This is the mechanism of the known miss of section 6, on the down diode.
+     - Reasoned from the contact count of the draw, with no zap or current run on the mutant. The mechanism is listed as pad:faults:up_tap_contacts_removed in signoff/pending.
+   * - L7
+     - rx_cml_in with one of the 89 contacts of the substrate tap strip under VSS deleted. The other 88 still tie the strip, so both LVS runs matched it.
+     - minor
+     - None. The strip only ties the substrate to VSS and carries no DC current, and the contacts on either side of the gap remain.
+     - Reasoned from the layout, not run.
+   * - L8
+     - rx_term with one of the 170 contacts of the substrate tap strip under VSS deleted, matched by both LVS runs for the reason of L7.
+     - minor
+     - None, for the reason of L7.
+     - Reasoned from the layout, not run.
+   * - L9
+     - rx_term with one of the 4 Via1 cuts of one of the 16 via stacks from the resistors' upper heads to the VCM track deleted. The stack keeps 3 of its 4 Via1, so both LVS runs matched it.
+     - minor
+     - None. The differential current passes from one resistor to the other through the Metal1 strip that joins their upper heads and never enters the stacks. The stacks carry only common-mode current from VCM (the input pair's base currents and the common-mode part of the signal), and 15 stacks beside it are whole.
+     - Reasoned from the layout script of rx_term, not run.
+   * - L10
+     - rx_endcap with one of the 16 Via2 cuts of the VSS stack from the rail to the TopMetal1 sheet over the MIM plates deleted, matched by both LVS runs.
+     - minor
+     - None. The stack ties the MIM top plates to VSS and carries only the current that charges and discharges the VCM decoupling. It keeps 15 of its 16 Via2.
+     - Reasoned from the layout script of rx_endcap, not run.
+   * - L11
+     - rx_endcap with one of the 252 contacts of the NMOS decoupling device on VBN deleted, matched by both LVS runs.
+     - minor
+     - None. Source and drain of every finger lie on VSS and the gate on VBN, so the contacts carry only the current that charges the gate capacitance when VBN moves. 251 contacts remain.
+     - Reasoned from the layout script of rx_endcap, not run.
 
 5 Points that held
 ==================
