@@ -3,13 +3,24 @@
 # ----------------------------------------------------------------------
 
 import os
+import shutil
 import sys
+import tempfile
 
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "python")
 sys.path[:0] = [KIT, os.path.join(KIT, "pycell4klayout-api", "source", "python")]
 
 import pya
-import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
+
+# The kit's library writes its preprocessed modules under fixed names in
+# the temporary folder, so a private folder keeps two runs at once apart.
+_private = tempfile.mkdtemp(prefix="npn_cells_")
+tempfile.tempdir = _private
+try:
+    import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
+finally:
+    tempfile.tempdir = None
+    shutil.rmtree(_private, ignore_errors=True)
 
 USAGE = "usage: npn_cells.py FOLDER NX ..."
 
