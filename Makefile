@@ -190,14 +190,17 @@ signoff: views
 	cat build/log/signoff_pad.out; \
 	exit $$status
 
-# Every part runs, so the log holds the sign-off verdict after a failure.
+# Every part runs, so the log holds the sign-off verdict after a failure,
+# and each part prints its time.
+TEST_PARTS := tests klvs layers npn signoff
+
 test: all
 	status=0; \
-	$(MAKE) tests   || status=1; \
-	$(MAKE) klvs    || status=1; \
-	$(MAKE) layers  || status=1; \
-	$(MAKE) npn     || status=1; \
-	$(MAKE) signoff || status=1; \
+	for part in $(TEST_PARTS); do \
+	    start=$$(date +%s); \
+	    $(MAKE) $$part || status=1; \
+	    echo "make test: $$part $$(( $$(date +%s) - start )) s"; \
+	done; \
 	exit $$status
 
 clean:
