@@ -32,8 +32,10 @@ PLAIN_LEF  := $(PLAIN_CELLS:%=build/lef/%.lef)
 VERILOG    := $(LOGIC_CELLS:%=build/verilog/%.v)
 DEVICES    := build/gds/devices/npn13G2_nx4.gds
 CHAR       := char/characterise.tcl char/ngspice.tcl char/toml.tcl
+STATIC     := char/static_power.tcl char/ngspice.tcl char/toml.tcl
+SLICE_REPORT := build/signoff/slice/report.json
 
-.PHONY: all install views spice gds lef pex lib block lef-commit tests klvs layers signoff test clean
+.PHONY: all install views spice gds lef pex lib block lef-commit tests klvs layers signoff power test clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -94,10 +96,15 @@ lef-commit: $(LEF) $(LIB) $(VERILOG)
 
 # The slice cells without logic get Liberty from their LEF, and the
 # characteriser adds the logic cells from signoff's extracted netlists.
+# The standing power of bias_mirror comes from an operating point of its
+# extracted netlist.
 lib: $(LIB) $(VERILOG)
 
-build/lib/plain_%.lib: $(PLAIN_LEF) char/plain_liberty.tcl
-	tclsh char/plain_liberty.tcl $* $@ $(PLAIN_LEF)
+build/lib/plain_%.lib: $(PLAIN_LEF) build/char/%/bias_mirror.power char/plain_liberty.tcl
+	tclsh char/plain_liberty.tcl -leakage build/char/$*/bias_mirror.power $* $@ $(PLAIN_LEF)
+
+build/char/%/bias_mirror.power: build/extracted/bias_mirror.spice signoff/slice.toml $(STATIC)
+	tclsh char/static_power.tcl -corner $* bias_mirror
 
 build/extracted/%.spice: build/gds/%.gds build/spice/%.spice signoff/slice.toml
 	signoff extract signoff/slice.toml $*
@@ -171,6 +178,11 @@ signoff: views
 	signoff run signoff/slice.toml || status=1; \
 	exit $$status
 
+# Liberty power against the supply currents of the last slice sign-off,
+# which must have run.
+power: $(LIB) char/power_check.tcl
+	tclsh char/power_check.tcl $(SLICE_REPORT) $(LIB)
+
 # Every part runs, so the log holds the sign-off verdict after a failure.
 test: all
 	status=0; \
@@ -178,6 +190,7 @@ test: all
 	$(MAKE) klvs    || status=1; \
 	$(MAKE) layers  || status=1; \
 	$(MAKE) signoff || status=1; \
+	$(MAKE) power   || status=1; \
 	exit $$status
 
 clean:

@@ -1,13 +1,15 @@
-bias_mirror VCM error and tail current with a row of four slices
+bias_mirror VCM error, tail current and supply current with a row of four slices
 * ----------------------------------------------------------------------
-* bias_mirror.sp  VCM error and the tail current that VBN sets
+* bias_mirror.sp  VCM error, tail current and own supply current
 * ----------------------------------------------------------------------
 
 * supplies and reference
 vdd  VDD 0 {vdd}
 iref VDD IREF 50u
 
-x3 IREF VCM VBN VDD 0 bias_mirror
+* The bias cell has a supply of its own, so vdd3 reads only its VDD pin.
+vdd3 VDD3 0 {vdd}
+x3 IREF VCM VBN VDD3 0 bias_mirror
 
 * four slices with equal inputs, as the row's load on VCM and VBN
 x1 INP1 INN1 VCM VBN VDD 0 rx_term
@@ -24,8 +26,10 @@ x9 INP4 INN4 OUTP4 OUTN4 VCM VBN VDD 0 rx_cml_in
 op
 let vcm_error_mv = 1000 * abs(v(VCM) - (v(VDD) - 0.05))
 let tail_ma      = 1000 * i(vss1)
+let supply_ma    = -1000 * i(vdd3)
 echo "vcm_error_mv = $&vcm_error_mv"
 echo "tail_ma = $&tail_ma"
+echo "supply_ma = $&supply_ma"
 .endc
 
 .end

@@ -1,6 +1,6 @@
 rx_cml_in headroom through rx_term with bias from bias_mirror
 * ----------------------------------------------------------------------
-* headroom.sp  tail current, swing and tail Vds of rx_cml_in
+* headroom.sp  tail current, swing, tail Vds and supply of rx_cml_in
 * ----------------------------------------------------------------------
 
 * Amplitudes are open-circuit peaks per side behind 50 ohm, so the
@@ -39,12 +39,13 @@ x4 INP2 INN2 VCM VBN VDD 0 rx_term
 x5 INP2 INN2 OUTP2 OUTN2 VCM VBN VDD VSS2 rx_cml_in
 vss2 VSS2 0 0
 
-* equal inputs
+* equal inputs, with a supply of its own that reads the cell's current
 rsp3 VCM INP3 50
 rsn3 VCM INN3 50
 x6 INP3 INN3 VCM VBN VDD 0 rx_term
-x7 INP3 INN3 OUTP3 OUTN3 VCM VBN VDD VSS3 rx_cml_in
+x7 INP3 INN3 OUTP3 OUTN3 VCM VBN VDD3 VSS3 rx_cml_in
 vss3 VSS3 0 0
+vdd3 VDD3 0 {vdd}
 
 * fourth slice, idle
 x8 INP4 INN4 VCM VBN VDD 0 rx_term
@@ -60,6 +61,10 @@ let tail3 = 1000 * i(vss3)
 meas tran tail_small_ma avg tail1 from=20n to=40n
 meas tran tail_large_ma avg tail2 from=20n to=40n
 meas tran tail_equal_ma avg tail3 from=20n to=40n
+
+* own supply current with equal inputs
+let supply3 = -1000 * i(vdd3)
+meas tran supply_equal_ma avg supply3 from=20n to=40n
 
 * single-ended swing
 meas tran swing_small_v pp v(OUTP1) from=20n to=40n

@@ -104,10 +104,10 @@ from bias_mirror and four slices on one bias_mirror. The amplitudes are
      - 0.169
      - 0.327
      - at least 0.08
-   * - supply current (mA)
-     - 0.82
-     - 0.76
-     - 0.77
+   * - supply current at its own VDD pin, equal inputs (mA)
+     - 0.814
+     - 0.756
+     - 0.768
      - stated only
    * - delay INP to OUTP, rise / fall (ps)
      - 5.1 / 7.6
@@ -120,16 +120,57 @@ from bias_mirror and four slices on one bias_mirror. The amplitudes are
      -
      - stated only
 
-The supply current of rx_cml_in is its tail current, because the loads
-are its only path from VDD, and the table gives the value with equal
-inputs. The delays are the Liberty values at 20 ps input transition and
-6 fF load (lib/ciopadslice_tt.lib and lib/ciopadslice_ss.lib, written by
-char/characterise.tcl on the netlist that ``signoff extract`` writes),
-which signoff's arcs check re-simulates. The rows also hold at tt at -40 C
+The slice with equal inputs runs from a VDD source of its own, which
+reads the supply current. The loads are the only path from VDD, so the
+supply current is the tail current less the base currents, which the
+inputs deliver. The delays are the Liberty values at 20 ps input
+transition and 6 fF load (lib/ciopadslice_tt.lib and
+lib/ciopadslice_ss.lib, written by char/characterise.tcl on the netlist
+that ``signoff extract`` writes), which signoff's arcs check
+re-simulates. The rows also hold at tt at -40 C
 and 125 C, which the same run measured. The maximum rate is not measured
 yet and stays on the pending list.
 
-5 Hand calculations
+5 Standing power
+================
+
+The Liberty power of rx_cml_in (cell_leakage_power and the two
+leakage_power states) is the power that the cell's own supply and its
+inputs deliver with the inputs at their Liberty levels, INP at
+VDD + 0.05 V and INN at VDD - 0.15 V or the reverse. char/characterise.tcl
+runs the cell with the fixture of signoff/slice.toml, in which
+bias_mirror and its ideal IREF run from VDDF, a controlled copy of VDD.
+The bias cell's current is therefore left out, and bias_mirror carries
+its own power in its Liberty entry, so a block's power report counts each
+cell once. ``make power`` (char/power_check.tcl) holds the Liberty power
+within 5 % of the bench's supply current times VDD, and within 10 % of
+the tail current times VDD. The figures of that run, on the ``signoff
+run signoff/slice.toml`` of this landing, are listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - cell_leakage_power (mW)
+     - bench supply x VDD (mW)
+     - tail x VDD (mW)
+   * - tt, 1.20 V, 25 C
+     - 1.007
+     - 0.977 (+3.0 %)
+     - 0.978 (+2.9 %)
+   * - ss, 1.08 V, 125 C
+     - 0.860
+     - 0.829 (+3.7 %)
+     - 0.833 (+3.3 %)
+
+The Liberty states draw a little more than equal inputs, because the
+higher input sits 0.1 V above VCM and lifts the emitter node, which gives
+the triode tail more Vds. In the characteriser's tt state deck, run again
+with the node printed, TAIL sits at 0.434 V against the 0.359 V of equal
+inputs, and the cell draws 0.838 mA from VDD.
+
+6 Hand calculations
 ===================
 
 The swing is the tail current in the load. At tt, the large input
@@ -141,13 +182,15 @@ replica with half the tail, so the tail carries 2 x 8 x 50 uA = 0.800 mA,
 1.9 % under the 0.815 mA measured with equal inputs at tt. Both agree
 well inside a factor of two, and the sense of each is as designed.
 
-6 Verification
+7 Verification
 ==============
 
 signoff's drc, abutment, lvs, pex, lef, original, logic, liberty, arcs,
 rebuilt and routed checks pass for rx_cml_in in ``signoff run
 signoff/slice.toml``, and the kit's KLayout LVS deck matches it
-(``make klvs``). The logic check runs the extracted cell with its
+(``make klvs``). The arcs check (62 items at tt and ss) simulates the
+two leakage states again and finds the Liberty figures, 1.007 mW at tt
+and 0.860 mW at ss. The logic check runs the extracted cell with its
 bias_mirror fixture and the input and output levels of signoff/slice.toml
 (inputs VDD - 0.15 to VDD + 0.05 V, outputs at most VDD - 0.2 V low and
 at least VDD - 0.05 V high). The planted fault rx_inputs_swapped

@@ -299,6 +299,26 @@ case char_fixture_cell_missing {
         {the fixture needs bias_mirror, and .*absent\.spice cannot be read$}
 }
 
+# A fixture resistor of 1 kohm on VDDF, a controlled copy of VDD, draws
+# nothing from the cell's supply, so the standing power stays at
+# 1.2 V x 0.3 mA.  On VDD itself it adds 1.2 V x 1.2 mA.
+case char_fixture_supply_copy_not_counted {
+    foreach {name supply expected} {copy VDDF 3.6e8 direct VDD 1.8e9} {
+        set path $folder/fixture_$name.toml
+        write_file $path [string map [list {fixture = "} "fixture = \"efix VDDF 0 VDD 0 1\\nrfix $supply 0 1k\\n"] [read_file $config]]
+        set saved $config
+        set config $path
+        try {
+            set result [characterise fixture_$name real {*}$small]
+        } finally {
+            set config $saved
+        }
+        expect_exit $result 0
+        regexp {cell_leakage_power : (\S+);} [read_file [dict get $result lib]] -> leakage
+        assert {[within $leakage $expected 0.02]} "with the resistor on $supply the leakage is $leakage pW, by hand $expected pW"
+    }
+}
+
 case char_library_other_corner {
     expect_exit [characterise other_corner {} {*}$small -library $folder/plain_ss.lib] 1 \
         {nom_voltage is 1.08, and corner tt has 1.20$}

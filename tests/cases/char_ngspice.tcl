@@ -2,8 +2,9 @@
 # char_ngspice.tcl  stand-in for ngspice in the characteriser's tests
 # ----------------------------------------------------------------------
 
-# Answers a deck of char/characterise.tcl with plausible figures.  The
-# environment variables CHAR_FAKE_* override the defaults in setting.
+# Answers a deck of char/characterise.tcl or char/static_power.tcl with
+# plausible figures.  The environment variables CHAR_FAKE_* override the
+# defaults in setting.
 
 set deck [lindex $argv end]
 set channel [open $deck r]
@@ -13,7 +14,7 @@ close $channel
 proc setting {name} {
     set defaults {
         THREADS 1  EXIT 0  FAILURES 0  SLEEP 0  SLEEP_DECK ""  COUNTS ""
-        POWER 1e-3  LOW -0.3  HIGH 0  DELAY_PS 10
+        POWER 1e-3  SUPPLY 8e-4  LOW -0.3  HIGH 0  DELAY_PS 10
         SLEW_FIRST_PS 6  SLEW_LAST_PS ""  CHARGE_RISE 4e-17  CHARGE_FALL 4e-17
         GARBLE ""  MISSING ""  FAILED ""
     }
@@ -66,6 +67,9 @@ if {[setting SLEEP] > 0 && $stem eq [setting SLEEP_DECK]} {
 regexp -line {^\.param vdd=(\S+)} $text -> vdd
 
 if {[regexp -line {^op$} $text]} {
+    if {[regexp -line {^echo "supply = } $text]} {
+        say supply [setting SUPPLY]
+    }
     say power [setting POWER]
     exit [setting EXIT]
 }
