@@ -19,7 +19,8 @@ PLAIN_CELLS := $(filter-out $(LOGIC_CELLS),$(SLICE_CELLS))
 CELLS      := $(PAD_CELLS) $(SLICE_CELLS)
 
 PAD_LIB    := magic/lib/draw.tcl magic/lib/esd_dual.tcl
-SLICE_LIB  := magic/lib/draw.tcl magic/lib/slice.tcl magic/lib/marker.tcl
+SLICE_LIB  := magic/lib/draw.tcl magic/lib/slice.tcl magic/lib/marker.tcl \
+              magic/lib/polyres.tcl magic/lib/mos.tcl
 
 CORNERS    := tt ss
 

@@ -5,23 +5,16 @@
 source [file join $::ciopad_root magic lib slice.tcl]
 source [file join $::ciopad_root magic lib marker.tcl]
 source [file join $::ciopad_root magic lib npn.tcl]
+source [file join $::ciopad_root magic lib polyres.tcl]
+source [file join $::ciopad_root magic lib mos.tcl]
 
 namespace eval bias {
     variable sites        114
 
-    # MOS rows: cut insets, poly end and the gate contact row
-    variable cut_cover    0.07
-    variable cut_to_gate  0.11
-    variable m1_cover     0.02
-    variable poly_end     0.18
-    variable gate_gap     0.24
-    variable contact      0.16
-    variable bar_cover    0.05
-
-    # row geometry: lower left corner, gate length, finger width, strip width
-    variable mirror       {6.76  1.00  2.00 4.00 0.40}
-    variable pmos         {14.89 10.20 0.50 4.00 0.46}
-    variable tail         {49.45 1.00  0.50 5.00 0.46}
+    # MOS rows: lower left corner of the active area, then mos::row options
+    variable mirror       {6.76  1.00  length 2.00 width 4.00 strip 0.40}
+    variable pmos         {14.89 10.20 length 0.50 width 4.00 strip 0.46 gate below}
+    variable tail         {49.45 1.00  length 0.50 width 5.00 strip 0.46}
 
     # drains from left to right, two fingers each
     variable mirror_drain {VCM VCM IREF PGATE VCM VCM}
@@ -40,9 +33,6 @@ namespace eval bias {
     variable res_y        1.50
     variable res_width    4.00
     variable res_length   3.005
-    variable head_space   0.20
-    variable head_inset   0.02
-    variable extblock     0.18
     variable vcm_column   {5.40 6.00}
 
     # riser and pin sizes
@@ -53,70 +43,6 @@ namespace eval bias {
     variable pin_width    0.30
     variable pin_height   1.20
     variable gate_pad     0.76
-}
-
-# ----------------------------------------------------------------------
-# MOS row
-# ----------------------------------------------------------------------
-
-# Draws FINGERS gates over one active area, GEOMETRY being its lower
-# left corner, gate length, finger width and contact strip width, with
-# a Metal1 gate bar on SIDE (above or below). Returns the strips and
-# the bar as boxes.
-proc bias::row {kind geometry fingers side} {
-    variable cut_cover
-    variable cut_to_gate
-    variable m1_cover
-    variable poly_end
-    variable gate_gap
-    variable contact
-    variable bar_cover
-
-    lassign [dict get {n {ndiff nfet ndc} p {pdiff pfet pdc}} $kind] diffusion gate cut
-    lassign $geometry x y length height strip
-    set pitch [expr {$strip + $length}]
-    set x2 [expr {$x + $fingers * $pitch + $strip}]
-    set y2 [expr {$y + $height}]
-    draw::rect $diffusion $x $y $x2 $y2
-
-    # gate contact row
-    if {$side eq "above"} {
-        set cut_y1 [expr {$y2 + $gate_gap}]
-        set poly_y1 [expr {$y - $poly_end}]
-        set poly_y2 [expr {$cut_y1 + $contact + $cut_cover}]
-    } else {
-        set cut_y1 [expr {$y - $gate_gap - $contact}]
-        set poly_y1 [expr {$cut_y1 - $cut_cover}]
-        set poly_y2 [expr {$y2 + $poly_end}]
-    }
-    set cut_y2 [expr {$cut_y1 + $contact}]
-
-    # gates
-    for {set finger 0} {$finger < $fingers} {incr finger} {
-        set gate_x1 [expr {$x + $strip + $finger * $pitch}]
-        set gate_x2 [expr {$gate_x1 + $length}]
-        draw::rect $gate $gate_x1 $y $gate_x2 $y2
-        draw::rect poly $gate_x1 $poly_y1 $gate_x2 $y
-        draw::rect poly $gate_x1 $y2 $gate_x2 $poly_y2
-        draw::rect pc [expr {$gate_x1 + $cut_cover}] $cut_y1 [expr {$gate_x2 - $cut_cover}] $cut_y2
-    }
-    set bar [list [expr {$x + $strip}] [expr {$cut_y1 - $bar_cover}] \
-        [expr {$x2 - $strip}] [expr {$cut_y2 + $bar_cover}]]
-    draw::rect metal1 {*}$bar
-
-    # source and drain strips
-    set strips {}
-    for {set index 0} {$index <= $fingers} {incr index} {
-        set strip_x1 [expr {$x + $index * $pitch}]
-        set strip_x2 [expr {$strip_x1 + $strip}]
-        set cx1 [expr {$strip_x1 + ($index == 0 ? $cut_cover : $cut_to_gate)}]
-        set cx2 [expr {$strip_x2 - ($index == $fingers ? $cut_cover : $cut_to_gate)}]
-        draw::rect $cut $cx1 [expr {$y + $cut_cover}] $cx2 [expr {$y2 - $cut_cover}]
-        set box [list $strip_x1 [expr {$y + $m1_cover}] $strip_x2 [expr {$y2 - $m1_cover}]]
-        draw::rect metal1 {*}$box
-        lappend strips $box
-    }
-    return [dict create strips $strips bar $bar]
 }
 
 # ----------------------------------------------------------------------
@@ -149,27 +75,6 @@ proc bias::riser {box end y} {
     draw::rect metal2 $x1 $low $x2 $high
 }
 
-# Strips of the drains named NET, drains being every odd strip
-proc bias::drains {strips names net} {
-    set found {}
-    set index 1
-    foreach name $names {
-        if {$name eq $net} {
-            lappend found [lindex $strips $index]
-        }
-        incr index 2
-    }
-    return $found
-}
-
-proc bias::sources {strips} {
-    set found {}
-    for {set index 0} {$index < [llength $strips]} {incr index 2} {
-        lappend found [lindex $strips $index]
-    }
-    return $found
-}
-
 # ----------------------------------------------------------------------
 # Resistor
 # ----------------------------------------------------------------------
@@ -180,44 +85,25 @@ proc bias::resistor {} {
     variable res_y
     variable res_width
     variable res_length
-    variable head_space
-    variable head_inset
-    variable cut_cover
-    variable contact
-    variable bar_cover
-    variable extblock
     variable vcm_column
     variable rail_space
 
-    set x1 $res_x
-    set x2 [expr {$res_x + $res_width}]
-    set y1 $res_y
-    set y2 [expr {$res_y + $res_length}]
-    set head [expr {$head_space + $contact + $cut_cover}]
-
-    draw::rect ppolyres $x1 $y1 $x2 $y2
-    draw::rect poly $x1 [expr {$y1 - $head}] $x2 $y1
-    draw::rect poly $x1 $y2 $x2 [expr {$y2 + $head}]
-    set low  [expr {$y1 - $head_space}]
-    set high [expr {$y2 + $head_space}]
-    draw::rect pc [expr {$x1 + $cut_cover}] [expr {$low - $contact}] [expr {$x2 - $cut_cover}] $low
-    draw::rect pc [expr {$x1 + $cut_cover}] $high [expr {$x2 - $cut_cover}] [expr {$high + $contact}]
+    set resistor [polyres::draw $res_x $res_y [expr {$res_x + $res_width}] \
+        [expr {$res_y + $res_length}]]
 
     # upper head to the VDD rail
-    set mx1 [expr {$x1 + $head_inset}]
-    set mx2 [expr {$x2 - $head_inset}]
-    draw::rect metal1 $mx1 [expr {$high - $bar_cover}] $mx2 [lindex [slice::rail VDD] 0]
+    lassign [dict get $resistor high] mx1 my1 mx2
+    draw::rect metal1 $mx1 $my1 $mx2 [lindex [slice::rail VDD] 0]
 
     # lower head across to a column that rises to the VCM track
+    lassign [dict get $resistor low] mx1 - - my2
     lassign $vcm_column cx1 cx2
     set my1 [expr {[lindex [slice::rail VSS] 1] + $rail_space}]
-    set my2 [expr {$low + $bar_cover}]
     draw::rect metal1 $mx1 $my1 $cx2 $my2
     draw::rect metal1 $cx1 $my1 $cx2 [lindex [slice::track VCM] 1]
     stack VCM 1 $cx1 $cx2
 
-    return [list [expr {$x1 - $extblock}] [expr {$y1 - $head - $extblock}] \
-        [expr {$x2 + $extblock}] [expr {$y2 + $head + $extblock}]]
+    return [dict get $resistor block]
 }
 
 # ----------------------------------------------------------------------
@@ -235,22 +121,22 @@ proc bias::nmos_mirror {} {
     variable gate_pad
 
     set fingers [expr {2 * [llength $mirror_drain]}]
-    set row [row n $mirror $fingers above]
+    set row [mos::row n {*}$mirror fingers $fingers]
     set strips [dict get $row strips]
-    lassign [dict get $row bar] - bar_y1 - bar_y2
+    lassign [dict get $row bars above] - bar_y1 - bar_y2
 
-    foreach box [sources $strips] {
+    foreach box [mos::sources $strips] {
         lassign $box x1 - x2 y2
         draw::rect metal1 $x1 0 $x2 $y2
     }
-    foreach box [drains $strips $mirror_drain VCM] {
+    foreach box [mos::drains $strips $mirror_drain VCM] {
         lassign $box x1 - x2
         riser $box high [lindex [slice::track VCM] 1]
         stack VCM 2 $x1 $x2
     }
 
     # diode connection and the IREF pin above the gate bar
-    lassign [lindex [drains $strips $mirror_drain IREF] 0] x1 - x2 y2
+    lassign [lindex [mos::drains $strips $mirror_drain IREF] 0] x1 - x2 y2
     draw::rect metal1 $x1 $y2 $x2 $bar_y2
     set px2 [expr {$pin_x + $pin_width}]
     set pad_y2 [expr {$bar_y1 + $gate_pad}]
@@ -259,7 +145,7 @@ proc bias::nmos_mirror {} {
     draw::rect metal2 $pin_x $bar_y1 $px2 [expr {$bar_y1 + $pin_height}]
     draw::pin IREF metal2 1 signal $pin_x $bar_y1 $px2 [expr {$bar_y1 + $pin_height}]
 
-    return [lindex [drains $strips $mirror_drain PGATE] 0]
+    return [lindex [mos::drains $strips $mirror_drain PGATE] 0]
 }
 
 # M4 (diode) and M5 share one active area in the NWell band, gates on
@@ -270,22 +156,22 @@ proc bias::pmos_mirror {feed} {
     variable via_height
 
     set fingers [expr {2 * [llength $pmos_drain]}]
-    set row [row p $pmos $fingers below]
+    set row [mos::row p {*}$pmos fingers $fingers]
     set strips [dict get $row strips]
-    lassign [dict get $row bar] - bar_y1 - bar_y2
+    lassign [dict get $row bars below] - bar_y1 - bar_y2
 
-    foreach box [sources $strips] {
+    foreach box [mos::sources $strips] {
         lassign $box x1 y1 x2
         draw::rect metal1 $x1 $y1 $x2 $slice::height
     }
-    foreach box [drains $strips $pmos_drain VBN] {
+    foreach box [mos::drains $strips $pmos_drain VBN] {
         lassign $box x1 - x2
         riser $box low [lindex [slice::track VBN] 0]
         stack VBN 2 $x1 $x2
     }
 
     # diode connection, with a pad under the bar for the riser from M3
-    lassign [lindex [drains $strips $pmos_drain PGATE] 0] x1 y1 x2
+    lassign [lindex [mos::drains $strips $pmos_drain PGATE] 0] x1 y1 x2
     lassign $feed fx1 - fx2
     if {$fx1 < $x1 - 1e-6 || $fx2 > $x2 + 1e-6} {
         error "bias: PGATE riser at $fx1..$fx2 misses the M4 drain at $x1..$x2"
@@ -334,18 +220,18 @@ proc bias::replica {} {
     stack VBN 1 $collector_x $cx2
 
     # M6
-    set row [row n $tail [expr {2 * [llength $tail_drain]}] above]
+    set row [mos::row n {*}$tail fingers [expr {2 * [llength $tail_drain]}]]
     set strips [dict get $row strips]
-    lassign [dict get $row bar] - bar_y1
+    lassign [dict get $row bars above] - bar_y1
 
-    foreach box [sources $strips] {
+    foreach box [mos::sources $strips] {
         lassign $box x1 - x2 y2
         draw::rect metal1 $x1 0 $x2 $y2
     }
 
     # emitter bar carried over the M6 drains
     lassign [dict get $device emitter] ex1 ey1 ex2 ey2
-    set ends [drains $strips $tail_drain TAIL]
+    set ends [mos::drains $strips $tail_drain TAIL]
     draw::rect metal2 $ex1 $ey1 [lindex $ends end 2] $ey2
     foreach box $ends {
         lassign $box x1 - x2

@@ -5,6 +5,8 @@
 source [file join $::ciopad_root magic lib slice.tcl]
 source [file join $::ciopad_root magic lib npn.tcl]
 source [file join $::ciopad_root magic lib marker.tcl]
+source [file join $::ciopad_root magic lib polyres.tcl]
+source [file join $::ciopad_root magic lib mos.tcl]
 
 namespace eval cml {
     # input pair, both outlines on the substrate below the NWell
@@ -15,12 +17,6 @@ namespace eval cml {
     # collector loads, body along y
     variable load_width   3.00
     variable load_length  4.065
-    variable head_space   0.20
-    variable contact      0.16
-    variable poly_over    0.07
-    variable metal_over   0.05
-    variable metal_inset  0.02
-    variable extblock     0.18
     variable margin       0.44
 
     # The resistor's pSD (0.18 around its poly) stays 0.31 um from the
@@ -28,19 +24,19 @@ namespace eval cml {
     variable load_gap     0.54
     variable load_top     9.42
 
-    # tail NMOS, fingers across x
-    variable fingers      8
-    variable gate_length  0.50
-    variable finger_width 5.00
-    variable strip        0.56
+    # tail NMOS, fingers across x, with a tall gate contact row close
+    # to the active area and Metal1 only as wide as the strip contacts
+    variable tail {
+        fingers  8
+        length   0.50
+        width    5.00
+        strip    0.56
+        gate     above
+        gate_gap 0.18
+        gate_cut 0.34
+        metal    cut
+    }
     variable active_y1    1.30
-    variable cut_cover    0.07
-    variable m1_cover     0.05
-    variable cut_to_gate  0.11
-    variable poly_end     0.18
-    variable gate_space   0.18
-    variable gate_cut     0.34
-    variable strip_space  0.18
     variable tail_gap     0.50
     variable drop_width   0.80
 
@@ -59,10 +55,8 @@ namespace eval cml {
 # ----------------------------------------------------------------------
 
 proc cml::active_width {} {
-    variable fingers
-    variable gate_length
-    variable strip
-    return [expr {$fingers * ($strip + $gate_length) + $strip}]
+    variable tail
+    return [mos::span [dict get $tail fingers] [dict get $tail length] [dict get $tail strip]]
 }
 
 proc cml::sites {} {
@@ -74,13 +68,6 @@ proc cml::sites {} {
     set half [expr {$margin + $load_width + $load_gap + $npn_width + $tail_gap}]
     set least [expr {2 * $half + [active_width]}]
     return [expr {int(ceil($least / $slice::pitch - 1e-6))}]
-}
-
-proc cml::head {} {
-    variable head_space
-    variable contact
-    variable poly_over
-    return [expr {$head_space + $contact + $poly_over}]
 }
 
 # Middle of the first Metal2 track at or right of X
@@ -123,44 +110,23 @@ proc cml::pin {side name index x1 y1 x2 y2} {
 # Parts
 # ----------------------------------------------------------------------
 
-# Load resistor with its poly from x1 to x2 and its top at load_top.
-# Returns the EXTBlock rectangle and the lower head's Metal1 box.
+# Load resistor with its poly from x1 to x2 and its top at load_top,
+# upper head straight up into the VDD rail. Returns the EXTBlock
+# rectangle and the lower head's Metal1 box in left-half coordinates.
 proc cml::load {side x1 x2} {
     variable load_length
-    variable head_space
-    variable contact
-    variable poly_over
-    variable metal_over
-    variable metal_inset
     variable load_top
-    variable extblock
-    set head [head]
-    set y2 [expr {$load_top - $head}]
+    set y2 [expr {$load_top - [polyres::head]}]
     set y1 [expr {$y2 - $load_length}]
-    set bottom [expr {$y1 - $head}]
 
-    rect $side ppolyres $x1 $y1 $x2 $y2
-    rect $side poly $x1 $bottom $x2 $y1
-    rect $side poly $x1 $y2 $x2 $load_top
+    lassign [mirror $side $x1 $x2] rx1 rx2
+    set resistor [polyres::draw $rx1 $y1 $rx2 $y2]
+    lassign [dict get $resistor high] mx1 my1 mx2
+    draw::rect metal1 $mx1 $my1 $mx2 $slice::height
 
-    set cx1  [expr {$x1 + $poly_over}]
-    set cx2  [expr {$x2 - $poly_over}]
-    set low  [expr {$y1 - $head_space}]
-    set high [expr {$y2 + $head_space}]
-    rect $side pc $cx1 [expr {$low - $contact}] $cx2 $low
-    rect $side pc $cx1 $high $cx2 [expr {$high + $contact}]
-
-    # upper head straight up into the VDD rail
-    set mx1 [expr {$x1 + $metal_inset}]
-    set mx2 [expr {$x2 - $metal_inset}]
-    rect $side metal1 $mx1 [expr {$high - $metal_over}] $mx2 $slice::height
-
-    set lower [list $mx1 [expr {$low - $contact - $metal_over}] $mx2 [expr {$low + $metal_over}]]
-    rect $side metal1 {*}$lower
-
-    lassign [mirror $side [expr {$x1 - $extblock}] [expr {$x2 + $extblock}]] bx1 bx2
-    set block [list $bx1 [expr {$bottom - $extblock}] $bx2 [expr {$load_top + $extblock}]]
-    return [list $block $lower]
+    lassign [dict get $resistor low] lx1 ly1 lx2 ly2
+    lassign [mirror $side $lx1 $lx2] lx1 lx2
+    return [list [dict get $resistor block] [list $lx1 $ly1 $lx2 $ly2]]
 }
 
 # Collector side: load head to collector bar on Metal1, output pin on
@@ -209,57 +175,22 @@ proc cml::base {side device name index} {
 # symmetric about the middle, so it is drawn as it stands.
 proc cml::tail {emitter_y1 emitter_y2} {
     variable width
-    variable fingers
-    variable gate_length
-    variable finger_width
-    variable strip
+    variable tail
     variable active_y1
-    variable cut_cover
-    variable m1_cover
-    variable cut_to_gate
-    variable poly_end
-    variable gate_space
-    variable gate_cut
-    variable strip_space
     variable drop_width
 
-    set pitch [expr {$strip + $gate_length}]
     set active_x1 [expr {($width - [active_width]) / 2.0}]
-    set active_x2 [expr {$active_x1 + [active_width]}]
-    set active_y2 [expr {$active_y1 + $finger_width}]
-    draw::rect ndiff $active_x1 $active_y1 $active_x2 $active_y2
+    set row [mos::row n $active_x1 $active_y1 {*}$tail]
+    set strips [dict get $row strips]
+    lassign [dict get $row bars above] - bar_y1
 
-    # gates and their contacts above the active area
-    set cut_y1  [expr {$active_y2 + $gate_space}]
-    set cut_y2  [expr {$cut_y1 + $gate_cut}]
-    set poly_y2 [expr {$cut_y2 + $cut_cover}]
-    for {set finger 0} {$finger < $fingers} {incr finger} {
-        set gx1 [expr {$active_x1 + $strip + $finger * $pitch}]
-        set gx2 [expr {$gx1 + $gate_length}]
-        draw::rect nfet $gx1 $active_y1 $gx2 $active_y2
-        draw::rect poly $gx1 [expr {$active_y1 - $poly_end}] $gx2 $active_y1
-        draw::rect poly $gx1 $active_y2 $gx2 $poly_y2
-        draw::rect pc [expr {$gx1 + $cut_cover}] $cut_y1 [expr {$gx2 - $cut_cover}] $cut_y2
+    foreach box [mos::sources $strips] {
+        lassign $box x1 - x2 y2
+        draw::rect metal1 $x1 0 $x2 $y2
     }
-    set bar_y1 [expr {$cut_y1 - $m1_cover}]
-    set bar_y2 [expr {$cut_y2 + $m1_cover}]
-    draw::rect metal1 [expr {$active_x1 + $strip}] $bar_y1 [expr {$active_x2 - $strip}] $bar_y2
-
-    # strips: even ones are sources, odd ones drains
-    set strip_top [expr {$bar_y1 - $strip_space}]
-    for {set index 0} {$index <= $fingers} {incr index} {
-        set sx1 [expr {$active_x1 + $index * $pitch}]
-        set sx2 [expr {$sx1 + $strip}]
-        set cx1 [expr {$sx1 + ($index == 0 ? $cut_cover : $cut_to_gate)}]
-        set cx2 [expr {$sx2 - ($index == $fingers ? $cut_cover : $cut_to_gate)}]
-        set cy1 [expr {$active_y1 + $cut_cover}]
-        draw::rect ndc $cx1 $cy1 $cx2 [expr {$strip_top - $m1_cover}]
-        if {$index % 2 == 0} {
-            draw::rect metal1 $cx1 0 $cx2 $strip_top
-        } else {
-            draw::rect metal1 $cx1 [expr {$cy1 - $m1_cover}] $cx2 $strip_top
-            draw::via 1 $cx1 $emitter_y1 $cx2 $emitter_y2
-        }
+    foreach box [mos::drains $strips] {
+        lassign $box x1 - x2
+        draw::via 1 $x1 $emitter_y1 $x2 $emitter_y2
     }
 
     # gate bar up to the VBN track

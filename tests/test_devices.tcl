@@ -1,0 +1,303 @@
+# ----------------------------------------------------------------------
+# test_devices.tcl  MOS rows and poly resistors of magic/lib
+# ----------------------------------------------------------------------
+
+source [file join [file dirname [file normalize [info script]]] lib.tcl]
+source [file join $test::root magic lib mos.tcl]
+source [file join $test::root magic lib polyres.tcl]
+
+# ----------------------------------------------------------------------
+# Recorder in place of Magic
+# ----------------------------------------------------------------------
+
+# draw::rect sets the box and paints, so these two keep every rectangle.
+set painted {}
+set last_box {}
+
+proc box {mode args} {
+    set ::last_box [lmap value $args {string map {um ""} $value}]
+}
+
+proc paint {type} {
+    lappend ::painted [list $type {*}$::last_box]
+}
+
+proc drawn {script} {
+    set ::painted {}
+    uplevel 1 $script
+    return $::painted
+}
+
+proc of_type {shapes type} {
+    set found {}
+    foreach shape $shapes {
+        if {[lindex $shape 0] eq $type} {
+            lappend found [lrange $shape 1 end]
+        }
+    }
+    return $found
+}
+
+proc near {a b} {
+    return [expr {abs($a - $b) < 1e-6}]
+}
+
+proc row {args} {
+    return [mos::check [list fingers 2 length 0.5 width 2.0 {*}$args]]
+}
+
+# ----------------------------------------------------------------------
+# MOS options
+# ----------------------------------------------------------------------
+
+case mos_defaults {
+    set options [row]
+    assert {[dict get $options strip] == 0.46 && [dict get $options gate] eq "above"}
+    assert {[dict get $options metal] eq "strip" && [dict get $options ties] eq ""}
+}
+expect_fail mos_missing_width {
+    mos::check {fingers 2 length 0.5}
+} {option width is missing}
+expect_fail mos_unknown_option {
+    row finger_width 2.0
+} {unknown option finger_width}
+expect_fail mos_odd_options {
+    mos::check {fingers 2 length}
+} {not key value pairs}
+expect_fail mos_garbled_length {
+    row length 0.5um
+} {length is '0.5um', not a number}
+expect_fail mos_zero_fingers {
+    row fingers 0
+} {fingers is '0', not a whole number}
+expect_fail mos_fraction_fingers {
+    row fingers 1.5
+} {fingers is '1.5'}
+case mos_length_at_limit {
+    row length 0.13
+}
+expect_fail mos_length_past_limit {
+    row length 0.125
+} {length is 0.125, less than 0.13}
+case mos_width_at_limit {
+    row width 0.30
+}
+expect_fail mos_width_past_limit {
+    row width 0.295
+} {width is 0.295, less than 0.3}
+case mos_strip_at_limit {
+    row strip 0.38
+}
+expect_fail mos_strip_past_limit {
+    row strip 0.375
+} {strip is 0.375, less than 0.38}
+expect_fail mos_gate_cut_past_limit {
+    row gate_cut 0.155
+} {gate_cut is 0.155, less than 0.16}
+case mos_gate_gap_at_limit {
+    row gate_gap 0.14
+}
+expect_fail mos_gate_gap_past_limit {
+    row gate_gap 0.135
+} {gate_gap is 0.135, less than 0.14}
+case mos_tie_gap_at_limit {
+    row tie_gap 0.21
+}
+expect_fail mos_tie_gap_past_limit {
+    row tie_gap 0.205
+} {tie_gap is 0.205, less than 0.21}
+expect_fail mos_gate_side {
+    row gate left
+} {gate is 'left', not above, below or both}
+expect_fail mos_metal {
+    row metal full
+} {metal is 'full', not strip or cut}
+expect_fail mos_tie_side {
+    row ties {left top}
+} {tie side 'top' is not left or right}
+expect_fail mos_tie_twice {
+    row ties {right right}
+} {name a side twice}
+expect_fail mos_kind {
+    mos::row q 0 0 fingers 2 length 0.5 width 2.0
+} {kind 'q' is not n or p}
+
+# ----------------------------------------------------------------------
+# MOS helpers
+# ----------------------------------------------------------------------
+
+case mos_span {
+    assert {[near [mos::span 8 0.50 0.56] 9.04]}
+}
+
+case mos_drains_and_sources {
+    set strips {s0 d0 s1 d1 s2 d2 s3}
+    assert {[mos::drains $strips] eq {d0 d1 d2}}
+    assert {[mos::drains $strips {A B A} A] eq {d0 d2}}
+    assert {[mos::drains $strips {A B A} B] eq {d1}}
+    assert {[mos::sources $strips] eq {s0 s1 s2 s3}}
+}
+
+# ----------------------------------------------------------------------
+# MOS drawing
+# ----------------------------------------------------------------------
+
+# The rx_cml_in tail: gate contacts 0.18 above the active area, strip
+# Metal1 0.18 below the bar, contacts 0.05 inside the Metal1.
+case mos_tail_geometry {
+    set shapes [drawn {
+        set result [mos::row n 10 1.30 fingers 8 length 0.50 width 5.00 strip 0.56 \
+            gate_gap 0.18 gate_cut 0.34 metal cut]
+    }]
+    lassign [dict get $result bars above] x1 y1 x2 y2
+    assert {[near $x1 10.56] && [near $y1 6.43] && [near $x2 18.48] && [near $y2 6.87]} "bar $x1 $y1 $x2 $y2"
+    lassign [lindex [dict get $result strips] 1] x1 y1 x2 y2
+    assert {[near $x1 11.17] && [near $y1 1.32] && [near $x2 11.51] && [near $y2 6.25]} "strip $x1 $y1 $x2 $y2"
+    lassign [lindex [of_type $shapes ndc] 0] x1 y1 x2 y2
+    assert {[near $x1 10.07] && [near $y1 1.37] && [near $x2 10.45] && [near $y2 6.20]} "contact $x1 $y1 $x2 $y2"
+    assert {[llength [of_type $shapes nfet]] == 8}
+}
+
+# Gates shorter than a contact get a 0.30 um poly head, and the strip
+# Metal1 between them keeps 0.22 um.
+case mos_short_gate {
+    set shapes [drawn {
+        set result [mos::row n 0 0 fingers 3 length 0.13 width 1.0]
+    }]
+    foreach cut [of_type $shapes pc] {
+        lassign $cut x1 - x2
+        assert {[near [expr {$x2 - $x1}] 0.16]} "gate contact [expr {$x2 - $x1}] wide"
+    }
+    set heads 0
+    foreach shape [of_type $shapes poly] {
+        lassign $shape x1 - x2
+        incr heads [near [expr {$x2 - $x1}] 0.30]
+    }
+    assert {$heads == 3} "$heads poly heads 0.30 um wide, expected 3"
+    set strips [dict get $result strips]
+    for {set index 1} {$index < [llength $strips]} {incr index} {
+        set gap [expr {[lindex $strips $index 0] - [lindex $strips [expr {$index - 1}] 2]}]
+        assert {$gap >= 0.22 - 1e-6} "strip Metal1 gap $gap"
+    }
+}
+
+case mos_both_bars {
+    set shapes [drawn {
+        set result [mos::row n 0 0 fingers 2 length 0.5 width 2.0 gate both]
+    }]
+    set bars [dict get $result bars]
+    assert {[dict keys $bars] eq {above below}}
+    lassign [lindex [dict get $result strips] 0] - y1 - y2
+    assert {$y1 - [lindex [dict get $bars below] 3] >= 0.18 - 1e-6}
+    assert {[lindex [dict get $bars above] 1] - $y2 >= 0.18 - 1e-6}
+    assert {[llength [of_type $shapes pc]] == 4}
+}
+
+# With both bars at the least gap, a contact fits from 0.44 um up.
+case mos_both_bars_at_limit {
+    drawn {mos::row n 0 0 fingers 2 length 0.5 width 0.44 gate both gate_gap 0.14}
+}
+expect_fail mos_both_bars_past_limit {
+    drawn {mos::row n 0 0 fingers 2 length 0.5 width 0.435 gate both gate_gap 0.14}
+} {no room for a strip contact between the gate bars}
+
+case mos_ties {
+    foreach {kind tie cut} {n psd psc p nsd nsc} {
+        set shapes [drawn {
+            set result [mos::row $kind 0 0 fingers 2 length 0.5 width 2.0 ties {left right}]
+        }]
+        assert {[llength [of_type $shapes $tie]] == 2 && [llength [of_type $shapes $cut]] == 2} "$kind ties"
+        set strips [dict get $result strips]
+        set left [dict get $result ties left]
+        set right [dict get $result ties right]
+        assert {[lindex $strips 0 0] - [lindex $left 2] >= 0.22 - 1e-6} "left tie Metal1"
+        assert {[lindex $right 0] - [lindex $strips end 2] >= 0.22 - 1e-6} "right tie Metal1"
+    }
+}
+
+# ----------------------------------------------------------------------
+# Poly resistors
+# ----------------------------------------------------------------------
+
+case polyres_rppd_along_y {
+    set shapes [drawn {
+        set result [polyres::draw 1 2 5 6]
+    }]
+    assert {[of_type $shapes ppolyres] eq {{1.000 2.000 5.000 6.000}}}
+    assert {[dict get $result poly] eq {1 1.57 5 6.43}} "poly [dict get $result poly]"
+    lassign [dict get $result block] x1 y1 x2 y2
+    assert {[near $x1 0.82] && [near $y1 1.39] && [near $x2 5.18] && [near $y2 6.61]} "block [dict get $result block]"
+    lassign [dict get $result low] x1 y1 x2 y2
+    assert {[near $x1 1.02] && [near $y1 1.59] && [near $x2 4.98] && [near $y2 1.85]} "low [dict get $result low]"
+}
+
+case polyres_rhigh_along_x {
+    set shapes [drawn {
+        set result [polyres::draw 2 20 30 20.5 kind rhigh along x]
+    }]
+    assert {[of_type $shapes xpolyres] eq {{2.000 20.000 30.000 20.500}}}
+    lassign [dict get $result high] x1 y1 x2 y2
+    assert {[near $x1 30.15] && [near $y1 20.02] && [near $x2 30.41] && [near $y2 20.48]} "high [dict get $result high]"
+    assert {[llength [of_type $shapes pc]] == 2}
+}
+
+case polyres_width_at_limit {
+    drawn {polyres::draw 0 0 0.30 2}
+}
+expect_fail polyres_width_past_limit {
+    drawn {polyres::draw 0 0 0.295 2}
+} {too narrow for a head contact}
+expect_fail polyres_empty_body {
+    drawn {polyres::draw 0 2 1 2}
+} {empty body}
+expect_fail polyres_kind {
+    polyres::draw 0 0 1 2 kind rsil
+} {kind 'rsil' is not rppd or rhigh}
+expect_fail polyres_along {
+    polyres::draw 0 0 1 2 along z
+} {along is 'z', not x or y}
+expect_fail polyres_unknown_option {
+    polyres::draw 0 0 1 2 width 1
+} {unknown option width}
+
+# ----------------------------------------------------------------------
+# Batch runs through tools/magic.sh
+# ----------------------------------------------------------------------
+
+proc project {name script} {
+    set folder [scratch devices/$name]
+    file mkdir $folder/magic $folder/build/gds
+    file copy [file join $::test::root magic lib] $folder/magic/lib
+    file copy [file join $::test::root tests cases $script.tcl] $folder/magic/$script.tcl
+    return $folder
+}
+
+case devices_run_trial {
+    set folder [project trial devices_trial]
+    set result [run -dir $folder bash $test::root/tools/magic.sh gds magic/devices_trial.tcl devices_trial]
+    expect_exit $result 0 {wrote build/gds/devices_trial.gds}
+    set log [read_file $folder/build/log/magic_gds_devices_trial.log]
+    assert {[string match "*devices_trial: no Magic DRC error*" $log]} "the trial did not run its rule check"
+}
+
+# A copy with a Metal1 sliver planted before the rule check must fail.
+case devices_run_trial_planted {
+    set folder [project planted devices_trial]
+    set path $folder/magic/devices_trial.tcl
+    set text [read_file $path]
+    set mark "# Magic's rule check"
+    assert {[string first $mark $text] >= 0} "no rule check in the trial"
+    set plant "# deliberate test bug: a Metal1 sliver under the least width\ndraw::rect metal1 40 2 40.1 3\n"
+    write_file $path "# deliberate test bug in this copy, see the planted line below\n[string map [list $mark "$plant$mark"] $text]"
+    set result [run -dir $folder bash $test::root/tools/magic.sh gds magic/devices_trial.tcl devices_trial]
+    expect_exit $result 1 {devices_trial: 1 Magic DRC errors}
+}
+
+case devices_run_crowded {
+    set folder [project crowded devices_crowded]
+    set result [run -dir $folder bash $test::root/tools/magic.sh gds magic/devices_crowded.tcl devices_crowded]
+    expect_exit $result 1 {no room for a strip contact}
+    assert {![file exists $folder/build/gds/devices_crowded.gds]} "a GDS was written"
+}
+
+finish
