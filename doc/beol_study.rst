@@ -13,7 +13,7 @@ Style D of the dual diode (esd_dual_d) pulls the rail-side metal away from the P
 
 The BEOL capacitance of a style is the sum of the extracted wiring capacitors between PAD and every AC-ground net. In Magic's extraction the substrate is tied to VSS by the cell's P+ ring, so the ground nets are VDD and VSS. klayout-pex keeps the substrate apart as VSUBS, which is then a third ground net. Junction capacitance sits in the diode models and is not part of this sum. It enters only the 1 MHz AC comparison of section 2.5.
 
-The study is the bench beol in signoff/pad.toml (study/beol_bench.tcl). The netlist that signoff signs off for these cells is klayout-pex's (make pex), so the bench has every style extracted by Magic through ``signoff extract`` with -D pex=, which gives signoff's own Magic netlist. A fault planted in the layout therefore reaches the figures. The bench then builds and extracts the variants itself, and reads the klayout-pex figures of section 2.4 from the signed-off netlist. Styles B and C (esd_dual_b and esd_dual_c) are printed beside A and D. The wiring capacitance and the drawn areas do not depend on the corner, so the rows of the bench run at the typical corner only and signoff runs the bench once. The 1 MHz AC comparison of section 2.5 depends on the corner through the junctions, and it is the bench beol_ac, which extracts A and D in the same way and runs at every corner.
+The study is the bench beol in signoff/pad.toml (study/beol_bench.tcl). The netlist that signoff signs off for these cells is klayout-pex's (make pex), so the bench has every style extracted by Magic through ``signoff extract`` with -D pex=, which gives signoff's own Magic netlist. A fault planted in the layout therefore reaches the figures. The bench then builds and extracts the variants itself, and reads the klayout-pex figures of section 2.4 from the signed-off netlist. Styles B and C (esd_dual_b and esd_dual_c) are printed beside A and D. The wiring capacitance and the drawn areas do not depend on the corner, so the rows of the bench run at the typical corner only and signoff runs the bench once. The 1 MHz AC comparison of section 2.5 depends on the corner through the junctions, and it is the bench beol_ac, which extracts the four styles in the same way and runs at every corner.
 
 Each taper gain comes from a variant of esd_dual_d that is built by the same generator with one metal's cathode offset set to zero (tools/magic.sh with CIOPAD_FLAT_METAL) and extracted by ``signoff extract``. The gain is the variant's PAD capacitance less C_D, in percent of C_A.
 

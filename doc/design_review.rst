@@ -70,7 +70,7 @@ The findings are listed in the following table. Severity is blocker (the part ca
    * - R10
      - CI budget. Benches run once per corner (x3), studies run in tests and again in signoff, and LVS, faults and rate runs were not counted, so the sum passed 60 minutes.
      - major
-     - Partly fixed. .ci/run prints the measured time of each step, and studies run only inside signoff as benches. The capacitance bench carries no_corners, which only excuses figures that are equal at every corner, so signoff still runs it at tt, ss and ff and once more under the fault d_cathode_pulled_back. The measured budget replaces the estimate as studies land.
+     - Fixed. .ci/run prints the measured time of each step, and studies run only inside signoff as benches. The rows of the capacitance bench run at the typical corner only, because its figures are equal at every corner, so signoff runs it once and once more under the fault d_cathode_pulled_back. Its corner-dependent AC comparison is the small bench beol_ac. The measured budget replaces the estimate as studies land, and U5 gives the budget of the later parts.
      - The CI log of each landing. At the landing of the dual diodes, .ci/run on a clean clone took 20 s to install, 2 s to build and 51 s for make test. At the landing of the BEOL study, on a clean clone limited to 2 cores (taskset -c 0,1), it took 22 s to install, 2 s to build and 241 s for make test, of which signoff's spec check took 75 s and its faults 102 s. At the landing of styles B and C and the current-spreading study, on a clean clone limited to 2 cores, it took 29 s to install, 568 s to build (mostly the four klayout-pex runs) and 1255 s for make test, of which signoff's spec check took 849 s and its faults 322 s, 30.9 min in all. After the dual diodes were moved inside their boundary, on a clean clone limited to 2 cores, it took 27 s to install, 476 s to build and 1234 s for make test, of which signoff's spec check took 818 s and its faults 319 s.
 
 2 Second review
@@ -133,6 +133,43 @@ A second reading of the plan, by the same method, gave the four cases S1 to S4. 
      - The on-timer is near 2 us. Only the detector starts it, so power-up is unchanged.
      - Not built yet (ciopadslice:cell:clamp_rc)
 
+The changes made for cml2cmos, the leakage rule, the maximum rate, the kit's clamp as an anchor and the CI budget were read by one reviewer, given only the requirements and the plan, who ran a toy signoff configuration, DC decks on the kit's models and one schematic-level PRBS7 chain. This gave U1 to U5, which are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - A signoff bench deck that includes the kit's IO netlist and names sg13g2_IOPadVdd stops with "no .subckt", because signoff takes sg13g2_* subcircuits from the standard cells only, so every clamp row on that bench fails with the anchor. The kit's clamp carries 0.29 A at 3 V, so at 1.33 A the diodes would set the printed voltage.
+     - major
+     - The kit's clamp runs in a command bench of its own with stretch rows only, and both clamps print the current at VDD - VSS = 3.0 V, the ramp current and the area.
+     - Not built yet (ciopadslice:cell:clamp_rc, pad:spec:clamp_*)
+   * - U2
+     - rx_cml_in's fixture draws 1.545 mA in all against a 0.82 mA tail at tt, so a Liberty leakage of the cell's own power is 1.9 times off signoff's figure, and the Liberty counted the bias cell once per slice and never for itself.
+     - major
+     - bias_mirror and IREF run from VDDF, a voltage-controlled copy of VDD (efix VDDF 0 VDD 0 1), so the cell's VDD carries its own current only. bias_mirror's Liberty carries its standing power from an operating point of its extracted netlist (char/static_power.tcl), and the benches print each cell's own supply current.
+     - signoff's arcs check on rx_cml_in, 62 of 62 items including leakage, in ``signoff run signoff/slice.toml`` of the landing of this change. ``make power`` (char/power_check.tcl, run by ``make test`` after signoff) held the Liberty power to the bench supply current times VDD within 5 %: rx_cml_in 1.007 mW against 0.977 mW at tt and 0.860 mW against 0.829 mW at ss, bias_mirror 0.815 mW against 0.820 mW at tt and 0.699 mW against 0.711 mW at ss. It also holds them within 10 % of the hand figures (the bench's tail current times VDD, and 13 x IREF x VDD). tests/test_power.tcl covers the comparison, and tests/test_char.tcl shows that a load on VDDF is not counted while the same load on VDD is.
+   * - U3
+     - At ss, -40 C and 10 Gb/s an eye of 0.16 V on OUTP - OUTN reads 62 % of a single-ended swing and passes at 31 % of the differential one. A stuck Y passes 0 against 0.6 x 0, a Y that drops bits reads 100 %, and a rail-to-rail Y keeps a full vertical eye with its edges spread.
+     - major
+     - Samples sorted by the sent bit after the measured latency, rx_cml_in's vertical eye against twice the static single-ended swing, Y judged by its horizontal opening at VDD/2 (0.6 UI), and stuck, dropped-bit and half-bit cases as tests that must fail.
+     - Not built yet (slice:spec:rate_*, ciopadslice:study:receiver)
+   * - U4
+     - On a 1010 pattern a correct Y is high for a whole bit, so a duty cycle of 45 to 55 % of the bit period fails it and passes a Y with half-bit pulses, and the pattern hides the drift of an AC-coupled input over PRBS7's seven equal bits.
+     - major
+     - The duty cycle is the high time over the two-bit period of 1010, and the horizontal eye of Y on PRBS7 is a row too.
+     - Not built yet (ciopadslice:cell:cml2cmos)
+   * - U5
+     - The rate rows, the clamp and window benches and the parts to come need more than the 25 minutes left of a 60-minute budget on 2 cores.
+     - major
+     - The budget is 60 minutes on the 8-core CI machine, with each landing under 45 minutes there and the 2-core time printed. The serial make steps run side by side: the four klayout-pex runs, the characterisation of both corners and the routed block in one parallel make (job count from the machine's cores), the two signoff configurations at the same time in ``make test``, and the capacitance bench once instead of once per corner.
+     - The CI log of each landing, which prints the time of every step and, from this change on, of every part of ``make test``. UFIVE_TIMES
+
 3 Review of the extraction change
 =================================
 
@@ -150,7 +187,7 @@ Magic's resistance extraction fails on the diode cells, so the current-spreading
    * - P1
      - CI time. Four kpex runs of 1.5 to 3.5 min each and a pulse bench at three corners were not in the budget.
      - major
-     - make pex runs two cells at a time, and the bench uses the KLU solver. The measured time is recorded in R10 (30.9 min for .ci/run on 2 cores).
+     - make pex runs as many cells at a time as the machine has cores for (two on the 2-core machine), and the bench uses the KLU solver. The measured time is recorded in R10 and U5.
      - The CI log of the landing (R10)
    * - P2
      - signoff's check wants the supplied netlist to hold at least half of Magic's capacitance. kpex reads 46 % (A) and 33 % (D) below Magic on the PAD net, so a kpex that was wrong by a factor of 2 could still pass.
