@@ -37,8 +37,8 @@ LIB        := $(CORNERS:%=build/lib/ciopadslice_%.lib)
 PLAIN_LEF  := $(PLAIN_CELLS:%=build/lef/%.lef)
 VERILOG    := $(LOGIC_CELLS:%=build/verilog/%.v)
 DEVICES    := build/gds/devices/npn13G2_nx4.gds
-CHAR       := char/characterise.tcl char/ngspice.tcl char/toml.tcl char/toml_json.py
-STATIC     := char/static_power.tcl char/ngspice.tcl char/toml.tcl char/toml_json.py
+CHAR       := char/characterise.tcl char/ngspice.tcl char/config.tcl char/toml.tcl char/toml_json.py
+STATIC     := char/static_power.tcl char/ngspice.tcl char/config.tcl char/toml.tcl char/toml_json.py
 SLICE_REPORT := build/signoff/slice/report.json
 
 .PHONY: all install views spice gds lef pex lib block lef-commit tests klvs layers npn signoff power test clean

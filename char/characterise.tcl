@@ -5,6 +5,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here toml.tcl]
 source [file join $here ngspice.tcl]
+source [file join $here config.tcl]
 
 set usage "usage: tclsh char/characterise.tcl -corner NAME ?-config FILE? ?-library FILE?\
 ?-lef FILE? ?-netlist CELL=FILE ...? ?-dir FOLDER? ?-output FILE? ?-slews NS,...?\
@@ -24,9 +25,6 @@ set loads {0.001 0.003 0.006 0.012 0.024 0.048}
 # measures capacitance with 50 ps edges at the lightest load.
 set step_ns  2.0
 set quick_ns 0.05
-
-set power_pattern  {^(VDD|VCC|VPWR|KAPWR|VPB|VNW)!?$}
-set ground_pattern {^(VSS\w*|VEE|V?GND\w*|VNB|VPW|V?SUBS?)!?$}
 
 proc fail {message} {
     puts stderr "characterise.tcl: $message"
@@ -123,14 +121,8 @@ if {[catch {toml::read [dict get $options config]} config]} {
     fail $config
 }
 
-set corner ""
-foreach entry [expr {[dict exists $config corner] ? [dict get $config corner] : {}}] {
-    if {[dict get $entry name] eq $corner_name} {
-        set corner $entry
-    }
-}
-if {$corner eq ""} {
-    fail "[dict get $options config] has no corner '$corner_name'"
+if {[catch {config::corner $config [dict get $options config] $corner_name} corner]} {
+    fail $corner
 }
 set vdd [dict get $corner vdd]
 
@@ -189,8 +181,7 @@ proc same_name {name} {
 }
 
 proc node {port} {
-    set name [regsub -all {\W} [string tolower $port] _]
-    return [expr {$name eq "gnd" ? "gnd_" : $name}]
+    return [config::node $port]
 }
 
 # ----------------------------------------------------------------------
@@ -276,24 +267,10 @@ proc netlist_path {name} {
     return [file normalize build/extracted/$name.spice]
 }
 
-# Ports of .subckt NAME in PATH, continuation lines joined
-proc subckt_ports {path name} {
-    if {[catch {open $path r} channel]} {
-        fail "cannot read $path"
-    }
-    set text [string map {"\n+" " "} [read $channel]]
-    close $channel
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s*(.*)$} $line -> found rest]
-                && [string equal -nocase $found $name]} {
-            return [lsearch -all -inline -not [split [string trim [regsub -all {\s+} $rest " "]]] *=*]
-        }
-    }
-    fail "$path has no .subckt $name"
-}
-
 set dut_path [netlist_path $cell]
-set ports    [subckt_ports $dut_path $cell]
+if {[catch {config::subckt_ports $dut_path $cell} ports]} {
+    fail $ports
+}
 
 lassign [dict get $logic $cell pair] related complement
 set outputs  [dict keys [dict get $logic $cell outputs]]
@@ -314,9 +291,9 @@ foreach port $ports {
         if {[dict get $bias $key] ne "open"} {
             dict set fixed $port [volts [dict get $bias $key]]
         }
-    } elseif {[regexp -nocase $power_pattern $port]} {
+    } elseif {[regexp -nocase $config::power_pattern $port]} {
         dict set fixed $port $vdd
-    } elseif {[regexp -nocase $ground_pattern $port]} {
+    } elseif {[regexp -nocase $config::ground_pattern $port]} {
         dict set fixed $port 0.0
     } elseif {[lsearch -exact -nocase $signals $port] < 0} {
         fail "port $port of $cell is no supply, no pin and not in bias"
@@ -575,10 +552,11 @@ proc leakage_deck {level attempt} {
 # Runs
 # ----------------------------------------------------------------------
 
-set spice_options  [expr {[dict exists $config spice options] ? [dict get $config spice options] : ""}]
-set spice_includes [expr {[dict exists $config spice include] ? [dict get $config spice include] : {}}]
-set spice_osdi     [expr {[dict exists $config spice osdi] ? [dict get $config spice osdi] : {}}]
-set spice_init     [expr {[dict exists $config spice init] ? [dict get $config spice init] : {}}]
+set spice          [config::spice $config]
+set spice_options  [dict get $spice options]
+set spice_includes [dict get $spice include]
+set spice_osdi     [dict get $spice osdi]
+set spice_init     [dict get $spice init]
 
 # Only the run's own kinds of file are cleared, in case -dir names a
 # folder that holds more.

@@ -5,6 +5,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here toml.tcl]
 source [file join $here ngspice.tcl]
+source [file join $here config.tcl]
 
 set usage "usage: tclsh char/static_power.tcl -corner NAME ?-config FILE? ?-netlist FILE?\
 ?-dir FOLDER? ?-output FILE? ?-retries N? ?-seconds S? CELL"
@@ -13,9 +14,6 @@ set usage "usage: tclsh char/static_power.tcl -corner NAME ?-config FILE? ?-netl
 set references {
     bias_mirror {IREF 50e-6}
 }
-
-set power_pattern  {^(VDD|VCC|VPWR|KAPWR|VPB|VNW)!?$}
-set ground_pattern {^(VSS\w*|VEE|V?GND\w*|VNB|VPW|V?SUBS?)!?$}
 
 proc fail {message} {
     puts stderr "static_power.tcl: $message"
@@ -86,14 +84,8 @@ if {[catch {toml::read [dict get $options config]} config]} {
     fail $config
 }
 
-set corner ""
-foreach entry [expr {[dict exists $config corner] ? [dict get $config corner] : {}}] {
-    if {[dict get $entry name] eq $corner_name} {
-        set corner $entry
-    }
-}
-if {$corner eq ""} {
-    fail "[dict get $options config] has no corner '$corner_name'"
+if {[catch {config::corner $config [dict get $options config] $corner_name} corner]} {
+    fail $corner
 }
 set vdd [dict get $corner vdd]
 if {![string is double -strict $vdd] || $vdd <= 0} {
@@ -114,35 +106,23 @@ dict for {pin value} $bias {
     }
 }
 
-set spice_options  [expr {[dict exists $config spice options] ? [dict get $config spice options] : ""}]
-set spice_includes [expr {[dict exists $config spice include] ? [dict get $config spice include] : {}}]
-set spice_osdi     [expr {[dict exists $config spice osdi] ? [dict get $config spice osdi] : {}}]
-set spice_init     [expr {[dict exists $config spice init] ? [dict get $config spice init] : {}}]
+set spice          [config::spice $config]
+set spice_options  [dict get $spice options]
+set spice_includes [dict get $spice include]
+set spice_osdi     [dict get $spice osdi]
+set spice_init     [dict get $spice init]
 
 # ----------------------------------------------------------------------
 # Netlist and ports
 # ----------------------------------------------------------------------
 
 set netlist [file normalize [dict get $options netlist]]
-if {[catch {open $netlist r} channel]} {
-    fail "cannot read $netlist"
-}
-set text [string map {"\n+" " "} [read $channel]]
-close $channel
-set ports ""
-foreach line [split $text \n] {
-    if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s*(.*)$} $line -> found rest]
-            && [string equal -nocase $found $cell]} {
-        set ports [lsearch -all -inline -not [regexp -all -inline {\S+} $rest] *=*]
-    }
-}
-if {$ports eq ""} {
-    fail "$netlist has no .subckt $cell with ports"
+if {[catch {config::subckt_ports $netlist $cell} ports]} {
+    fail $ports
 }
 
 proc node {port} {
-    set name [regsub -all {\W} [string tolower $port] _]
-    return [expr {$name eq "gnd" ? "gnd_" : $name}]
+    return [config::node $port]
 }
 
 # Supplies get a source each, the reference pins an ideal current from a
@@ -158,10 +138,10 @@ dict for {pin amperes} $currents {
 foreach port $ports {
     if {[dict exists $currents $port]} {
         continue
-    } elseif {[regexp -nocase $power_pattern $port]} {
+    } elseif {[regexp -nocase $config::power_pattern $port]} {
         lappend supplies $port
         lappend sources [format "v%s %s 0 %.9g" [node $port] [node $port] $vdd]
-    } elseif {[regexp -nocase $ground_pattern $port]} {
+    } elseif {[regexp -nocase $config::ground_pattern $port]} {
         lappend sources [format "v%s %s 0 0" [node $port] [node $port]]
     } elseif {[string tolower $port] ni $open_ports} {
         fail "port $port of $cell is no supply, no reference and not open in bias"
