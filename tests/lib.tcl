@@ -154,6 +154,19 @@ proc run {args} {
     return [dict create code $code output $output]
 }
 
+# Environment for run that puts the stand-in ngspice of FOLDER first on
+# PATH with the CHAR_FAKE_* settings of FAKE, or nothing for "real"
+proc fake_environment {fake folder} {
+    set environment {}
+    if {$fake ne "real"} {
+        dict set environment PATH "$folder:$::env(PATH)"
+        dict for {key value} $fake {
+            dict set environment CHAR_FAKE_$key $value
+        }
+    }
+    return $environment
+}
+
 # ----------------------------------------------------------------------
 # Files
 # ----------------------------------------------------------------------

@@ -31,13 +31,7 @@ proc characterise {name fake args} {
     set options [list -corner tt -config $::config -library $::folder/plain_tt.lib \
                      -lef $::cases/char_cell.lef -netlist rx_cml_in=$::cell \
                      -dir $::folder/$name -output $output]
-    set environment {}
-    if {$fake ne "real"} {
-        dict set environment PATH "$::fake:$::env(PATH)"
-        dict for {key value} $fake {
-            dict set environment CHAR_FAKE_$key $value
-        }
-    }
+    set environment [fake_environment $fake $::fake]
     set result [run -env $environment $::tclsh $::char/characterise.tcl {*}$options {*}$args rx_cml_in]
     dict set result lib $output
     return $result

@@ -40,13 +40,7 @@ proc standing {name fake corner args} {
     set output $::folder/$name.power
     set options [list -corner $corner -config $::config -netlist $::cell \
                      -dir $::folder/$name -output $output]
-    set environment {}
-    if {$fake ne "real"} {
-        dict set environment PATH "$::fake:$::env(PATH)"
-        dict for {key value} $fake {
-            dict set environment CHAR_FAKE_$key $value
-        }
-    }
+    set environment [fake_environment $fake $::fake]
     set result [run -env $environment $::tclsh $::char/static_power.tcl {*}$options {*}$args bias_mirror]
     dict set result power $output
     return $result
