@@ -188,32 +188,22 @@ npn: $(NPN_CELLS:%=build/gds/%.gds)
 # Both configurations run side by side, and each one's output is printed
 # whole when it ends, so its verdict stays its last line.
 signoff: views
-	mkdir -p build/log
-	status=0; \
-	signoff run signoff/pad.toml   > build/log/signoff_pad.out 2>&1 & pad=$$!; \
-	signoff run signoff/slice.toml > build/log/signoff_slice.out 2>&1 & slice=$$!; \
-	wait $$slice || status=1; \
-	cat build/log/signoff_slice.out; \
-	wait $$pad || status=1; \
-	cat build/log/signoff_pad.out; \
-	exit $$status
+	bash tools/side_by_side.sh "slice=signoff run signoff/slice.toml" "pad=signoff run signoff/pad.toml"
 
 # Liberty power against the supply currents of the last slice sign-off,
 # which must have run.
 power: $(LIB) char/power_check.tcl
 	tclsh char/power_check.tcl $(SLICE_REPORT) $(LIB)
 
-# Every part runs, so the log holds the sign-off verdict after a failure,
-# and each part prints its time.
-TEST_PARTS := tests klvs layers npn signoff power
+# Every part runs, so the log holds the sign-off verdict after a failure.
+# The parts run side by side, each printed whole and in order with its
+# time.  make power reads the slice sign-off, so it comes last.
+TEST_PARTS := tests klvs layers npn signoff
 
 test: all
 	status=0; \
-	for part in $(TEST_PARTS); do \
-	    start=$$(date +%s); \
-	    $(MAKE) $$part || status=1; \
-	    echo "make test: $$part $$(( $$(date +%s) - start )) s"; \
-	done; \
+	bash tools/side_by_side.sh $(foreach part,$(TEST_PARTS),"$(part)=$(MAKE) --no-print-directory $(part)") || status=1; \
+	$(MAKE) --no-print-directory power || status=1; \
 	exit $$status
 
 clean:

@@ -31,9 +31,9 @@ Two commands set up and run everything on a fresh machine. They are run from the
 | Command     | Action                                                                       |
 |-------------|------------------------------------------------------------------------------|
 | `make`      | Installs what is missing (`tools/install.sh`), then builds the SPICE, GDS and LEF views, the klayout-pex netlists, the Liberty of the slice cells and the routed block |
-| `make test` | Runs `make`, the tests, the kit's KLayout LVS, the layer check, the npn13G2 device check, `signoff run` on signoff/pad.toml and signoff/slice.toml side by side, and then `make power` |
+| `make test` | Runs `make`, then side by side the tests, the kit's KLayout LVS, the layer check, the npn13G2 device check and `signoff run` on signoff/pad.toml and signoff/slice.toml, and then `make power` |
 
-Views are written to build/ and are never committed. Magic's resistance extraction fails on the diode cells, so `make pex` writes their netlists with resistance and capacitance by klayout-pex (tools/kpex.sh), and signoff signs off those netlists. The klayout-pex runs, the characterisation and the block run side by side, with a job count from the machine's cores (`JOBS`). `make lib` writes the Liberty of the slice cells without logic from their LEF, adds the standing power of bias_mirror from an ngspice operating point and characterises rx_cml_in in ngspice on the netlists that `signoff extract` writes (char/). `make power` compares the Liberty power of rx_cml_in and bias_mirror with the supply currents that the benches of the last slice sign-off printed, and fails when that report is missing. `make block` places and routes the block in OpenROAD and writes its GDS and picture. `make lef-commit` copies the built LEF abstracts, Liberty and generated Verilog into lef/, lib/ and verilog/. CI runs `.ci/run`, which calls the same targets under a one-hour limit and prints the pending list at the end.
+Views are written to build/ and are never committed. Magic's resistance extraction fails on the diode cells, so `make pex` writes their netlists with resistance and capacitance by klayout-pex (tools/kpex.sh), and signoff signs off those netlists. The klayout-pex runs, the characterisation and the block run side by side, with a job count from the machine's cores (`JOBS`), and so do the parts of `make test` (tools/side_by_side.sh), each printed whole and in order. `make lib` writes the Liberty of the slice cells without logic from their LEF, adds the standing power of bias_mirror from an ngspice operating point and characterises rx_cml_in in ngspice on the netlists that `signoff extract` writes (char/). `make power` compares the Liberty power of rx_cml_in and bias_mirror with the supply currents that the benches of the last slice sign-off printed, and fails when that report is missing. `make block` places and routes the block in OpenROAD and writes its GDS and picture. `make lef-commit` copies the built LEF abstracts, Liberty and generated Verilog into lef/, lib/ and verilog/. CI runs `.ci/run`, which calls the same targets under a one-hour limit and prints the pending list at the end.
 
 ## 3 Tools
 
