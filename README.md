@@ -67,7 +67,7 @@ The installer also makes `$HOME/.xschem`, because parallel xschem batch runs can
 
 A cell is signed off only when the last line printed by `signoff run` on its configuration (signoff/pad.toml for the pad-side cells, signoff/slice.toml for the slice cells and the routed block) is `SIGNOFF PASS`. A last line of `SIGNOFF OPEN` means that every remaining failure is on the pending list in signoff/pending. Any other ending is a failure.
 
-The BEOL capacitance study is the bench beol of signoff/pad.toml, so it runs inside `signoff run` and nowhere else. On the study's landing it gave a PAD wiring capacitance of 414.1 fF for esd_dual_a and 149.0 fF for esd_dual_d (doc/beol_study.rst). The current-spreading study is the bench tlp in the same way (doc/current_spreading.rst).
+The BEOL capacitance study is the bench beol of signoff/pad.toml, with its AC comparison against the kit's ESD pair in the bench beol_ac, so it runs inside `signoff run` and nowhere else. On the study's landing it gave a PAD wiring capacitance of 414.1 fF for esd_dual_a and 149.0 fF for esd_dual_d (doc/beol_study.rst). The current-spreading study is the bench tlp in the same way (doc/current_spreading.rst).
 
 ## 5 Repository Layout
 
