@@ -11,12 +11,17 @@ proc side_by_side {args} {
     run -env [list SIDE_BY_SIDE_DIR $::folder] bash $::tool {*}$args
 }
 
-# The first command ends last, and its output still comes first.
+# The first command ends last, and its output still comes first, while
+# each one's time is its own.
 case side_by_side_order {
-    set result [side_by_side "slow=sleep 1; echo slow done" "quick=echo quick done"]
+    set result [side_by_side "slow=sleep 2; echo slow done" "quick=echo quick done"]
     expect_exit $result 0
     set lines [lsearch -all -inline -regexp [split [dict get $result output] \n] {done$}]
     assert {$lines eq {{slow done} {quick done}}} "order: $lines"
+    assert {[regexp -line {^side_by_side\.sh: slow ended with status 0 at ([2-9]) s$} [dict get $result output]]} \
+        "slow did not end after its 2 s"
+    assert {[regexp -line {^side_by_side\.sh: quick ended with status 0 at [01] s$} [dict get $result output]]} \
+        "quick took the time of slow"
 }
 
 # The first command waits for a file that only the second writes, so in
@@ -36,6 +41,15 @@ case side_by_side_status_first {
 
 case side_by_side_status_last {
     expect_exit [side_by_side "good=true" "bad=exit 3"] 1 {^side_by_side\.sh: bad ended with status 3 at \d+ s$}
+}
+
+# A stop from outside prints what each command wrote so far.
+case side_by_side_stopped {
+    set result [run -env [list SIDE_BY_SIDE_DIR $::folder] timeout -s TERM 2 bash $::tool \
+                    "long=echo started; sleep 30" "short=echo short done"]
+    expect_exit $result 124 {^side_by_side\.sh: long stopped at \d+ s$}
+    set output [dict get $result output]
+    assert {[regexp -line {^started$} $output] && [regexp -line {^short done$} $output]} "output lost: $output"
 }
 
 case side_by_side_no_command {

@@ -30,7 +30,10 @@ stop() {
         cat "$folder/${names[$index]}.out"
         echo "side_by_side.sh: ${names[$index]} stopped at $SECONDS s"
     done
-    kill "${pids[@]}" 2>/dev/null
+    for index in "${!pids[@]}"; do
+        pkill -TERM -P "${pids[$index]}" 2>/dev/null
+        kill "${pids[$index]}" 2>/dev/null
+    done
     exit 124
 }
 trap stop TERM INT
@@ -41,8 +44,13 @@ trap stop TERM INT
 
 for item in "$@"; do
     name=${item%%=*}
-    rm -f "$folder/$name.out"
-    bash -c "${item#*=}" > "$folder/$name.out" 2>&1 < /dev/null &
+    rm -f "$folder/$name.out" "$folder/$name.end"
+    (
+        bash -c "${item#*=}" > "$folder/$name.out" 2>&1 < /dev/null
+        code=$?
+        echo "$SECONDS" > "$folder/$name.end"
+        exit $code
+    ) &
     names+=("$name")
     pids+=($!)
 done
@@ -56,7 +64,7 @@ for index in "${!names[@]}"; do
     code=0
     wait "${pids[$index]}" || code=$?
     cat "$folder/${names[$index]}.out"
-    echo "side_by_side.sh: ${names[$index]} ended with status $code at $SECONDS s"
+    echo "side_by_side.sh: ${names[$index]} ended with status $code at $(cat "$folder/${names[$index]}.end") s"
     shown=$(( index + 1 ))
     (( code == 0 )) || status=1
 done
