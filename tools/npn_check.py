@@ -4,9 +4,7 @@
 
 import os
 import re
-import shutil
 import sys
-import tempfile
 
 import klayout.db as db
 
@@ -45,46 +43,34 @@ class CheckError(Exception):
 class Kit:
     def __init__(self):
         self.cells = {}
-        self.loaded = False
+        self.generator = None
 
-    # The kit's library writes its preprocessed modules under fixed names
-    # in the temporary folder and removes them, so a private folder keeps
-    # two runs at once apart. It exits the process on a broken module.
+    # klayout/npn_cells.py loads the kit's library in a private temporary
+    # folder. The library exits the process on a broken module.
     def load(self):
         kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
         python = os.path.join(kit, "python")
         if not os.path.isdir(python):
             raise CheckError(f"no kit PCells under {python}")
         os.environ.setdefault("KLAYOUT_PATH", kit)
-        sys.path[:0] = [python, os.path.join(python, "pycell4klayout-api", "source", "python")]
-
-        folder = tempfile.mkdtemp(prefix="npn_check_")
-        tempfile.tempdir = folder
+        sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "klayout"))
         try:
-            import pya  # noqa: F401
-            import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+            import npn_cells
         except (Exception, SystemExit) as error:
             raise CheckError(f"cannot load the kit's PCell library: {error or type(error).__name__}")
-        finally:
-            tempfile.tempdir = None
-            shutil.rmtree(folder, ignore_errors=True)
-        self.loaded = True
+        self.generator = npn_cells
 
-    # Made as klayout/npn_cells.py makes it: the PCell with Nx set and
-    # every other parameter at its default, flattened with its texts.
+    # Made by klayout/npn_cells.py: the PCell with Nx set and every other
+    # parameter at its default, flattened with its texts.
     def device(self, nx):
         if nx in self.cells:
             return self.cells[nx]
-        if not self.loaded:
+        if self.generator is None:
             self.load()
-        layout = db.Layout()
-        layout.dbu = 0.001
-        top = layout.create_cell(f"npn13G2_nx{nx}")
-        pcell = layout.create_cell("npn13G2", "SG13_dev", {"Nx": nx})
-        if pcell is None:
-            raise CheckError("the kit's SG13_dev library has no npn13G2")
-        top.insert(db.CellInstArray(pcell.cell_index(), db.Trans()))
-        top.flatten(True)
+        try:
+            layout, top = self.generator.device(nx)
+        except RuntimeError as error:
+            raise CheckError(str(error))
         self.cells[nx] = (layout, top)
         return layout, top
 
