@@ -19,7 +19,7 @@ PAD_CELLS  := esd_dual_a esd_dual_b esd_dual_c esd_dual_d
 FILLERS    := rx_fill_1 rx_fill_2 rx_fill_4 rx_fill_8
 SLICE_CELLS := rx_term rx_endcap rx_cml_in bias_mirror $(FILLERS)
 NPN_CELLS  := rx_cml_in bias_mirror
-LOGIC_CELLS := rx_cml_in
+LOGIC_CELLS := rx_cml_in cml2cmos
 PLAIN_CELLS := $(filter-out $(LOGIC_CELLS),$(SLICE_CELLS))
 CELLS      := $(PAD_CELLS) $(SLICE_CELLS)
 
@@ -118,12 +118,20 @@ build/char/%/bias_mirror.power: build/extracted/bias_mirror.spice signoff/slice.
 build/extracted/%.spice: build/gds/%.gds build/spice/%.spice signoff/slice.toml
 	signoff extract signoff/slice.toml $*
 
-build/char/%/rx_cml_in.lib: build/extracted/rx_cml_in.spice build/extracted/bias_mirror.spice \
-        build/lib/plain_%.lib build/lef/rx_cml_in.lef signoff/slice.toml $(CHAR)
-	tclsh char/characterise.tcl -corner $* -workers $(CHAR_WORKERS) rx_cml_in
+# Each logic cell is characterised at each corner on its extracted
+# netlist, with bias_mirror as its fixture.
+CHAR_LIBS := $(foreach corner,$(CORNERS),$(LOGIC_CELLS:%=build/char/$(corner)/%.lib))
 
-build/lib/ciopadslice_%.lib: build/lib/plain_%.lib build/char/%/rx_cml_in.lib char/liberty.tcl
-	tclsh char/liberty.tcl $@ build/lib/plain_$*.lib build/char/$*/rx_cml_in.lib
+.SECONDEXPANSION:
+$(CHAR_LIBS): build/char/%.lib: build/extracted/$$(notdir $$*).spice build/extracted/bias_mirror.spice \
+        build/lib/plain_$$(firstword $$(subst /, ,$$*)).lib build/lef/$$(notdir $$*).lef signoff/slice.toml $(CHAR)
+	tclsh char/characterise.tcl -corner $(*D) -workers $(CHAR_WORKERS) $(*F)
+
+define corner_library
+build/lib/ciopadslice_$(1).lib: build/lib/plain_$(1).lib $(LOGIC_CELLS:%=build/char/$(1)/%.lib) char/liberty.tcl
+	tclsh char/liberty.tcl $$@ build/lib/plain_$(1).lib $(LOGIC_CELLS:%=build/char/$(1)/%.lib)
+endef
+$(foreach corner,$(CORNERS),$(eval $(call corner_library,$(corner))))
 
 build/verilog/%.v: build/lib/ciopadslice_tt.lib char/verilog_delays.tcl
 	tclsh char/verilog_delays.tcl $* $@ build/lib/ciopadslice_tt.lib

@@ -15,6 +15,7 @@ set usage "usage: tclsh char/characterise.tcl -corner NAME ?-config FILE? ?-libr
 # output's function
 set logic {
     rx_cml_in {pair {INP INN} outputs {OUTP INP OUTN !INP}}
+    cml2cmos  {pair {INP INN} outputs {Y INP}}
 }
 
 # Grid, in the library's units (ns and pF)

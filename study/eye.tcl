@@ -390,26 +390,7 @@ proc eye::duty {time values threshold from to} {
         fail "window $from to $to is empty"
     }
 
-    set rising  {}
-    set falling {}
-    set t0 [lindex $time 0]
-    set v0 [lindex $values 0]
-    foreach t1 [lrange $time 1 end] v1 [lrange $values 1 end] {
-        set up   [expr {$v0 < $threshold && $v1 >= $threshold}]
-        set down [expr {$v0 >= $threshold && $v1 < $threshold}]
-        if {$up || $down} {
-            set crossing [expr {$t0 + ($threshold - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
-            if {$crossing >= $from && $crossing <= $to} {
-                if {$up} {
-                    lappend rising $crossing
-                } else {
-                    lappend falling $crossing
-                }
-            }
-        }
-        set t0 $t1
-        set v0 $v1
-    }
+    lassign [crossings $time $values $threshold $from $to] rising falling
     if {[llength $rising] < 4 || [llength $falling] < 4} {
         fail "[llength $rising] rising and [llength $falling] falling crossings of\
             $threshold from $from to $to, at least 4 of each needed"
@@ -432,6 +413,105 @@ proc eye::duty {time values threshold from to} {
     set high   [expr {[tcl::mathop::+ {*}$highs] / [llength $highs]}]
     set period [expr {[tcl::mathop::+ {*}$periods] / [llength $periods]}]
     return [expr {100.0 * $high / $period}]
+}
+
+# ----------------------------------------------------------------------
+# Crossings and delay
+# ----------------------------------------------------------------------
+
+# Rising and falling crossings of THRESHOLD inside FROM to TO, by linear
+# interpolation, as {rising falling}
+proc eye::crossings {time values threshold from to} {
+    set rising  {}
+    set falling {}
+    set t0 [lindex $time 0]
+    set v0 [lindex $values 0]
+    foreach t1 [lrange $time 1 end] v1 [lrange $values 1 end] {
+        set up   [expr {$v0 < $threshold && $v1 >= $threshold}]
+        set down [expr {$v0 >= $threshold && $v1 < $threshold}]
+        if {$up || $down} {
+            set crossing [expr {$t0 + ($threshold - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
+            if {$crossing >= $from && $crossing <= $to} {
+                if {$up} {
+                    lappend rising $crossing
+                } else {
+                    lappend falling $crossing
+                }
+            }
+        }
+        set t0 $t1
+        set v0 $v1
+    }
+    return [list $rising $falling]
+}
+
+# Value at T, inside the waveform
+proc eye::value_at {time values t} {
+    require_wave $time $values
+    require_number $t "time"
+    if {$t < [lindex $time 0] || $t > [lindex $time end]} {
+        fail "time $t lies outside the waveform ([lindex $time 0] to [lindex $time end])"
+    }
+    return [lindex [resample $time $values [list $t]] 0]
+}
+
+# First crossing of THRESHOLD after AFTER, SENSE rise or fall
+proc eye::crossing {time values threshold sense after} {
+    require_wave $time $values
+    require_number $threshold "threshold"
+    require_number $after "start time"
+    if {$sense ni {rise fall}} {
+        fail "sense '$sense' is neither rise nor fall"
+    }
+    lassign [crossings $time $values $threshold $after [lindex $time end]] rising falling
+    set found [expr {$sense eq "rise" ? $rising : $falling}]
+    foreach t $found {
+        if {$t > $after} {
+            return $t
+        }
+    }
+    fail "no $sense crossing of $threshold after $after"
+}
+
+# Delay from each crossing of INPUT at IN_THRESHOLD inside FROM to TO to
+# the crossing of OUTPUT at OUT_THRESHOLD of the same sense nearest to
+# the input crossing plus HINT, as {rise fall mean} in seconds.  A match
+# further than a quarter of the input's mean period from the hint is
+# none, so a chain that drops edges fails.
+proc eye::delay {time input in_threshold output out_threshold from to hint} {
+    require_wave $time $input
+    require_wave $time $output
+    foreach {value what} [list $in_threshold "input threshold" $out_threshold "output threshold" \
+            $from "window start" $to "window end" $hint "delay hint"] {
+        require_number $value $what
+    }
+    lassign [crossings $time $input $in_threshold $from $to] in_rise in_fall
+    lassign [crossings $time $output $out_threshold $from [lindex $time end]] out_rise out_fall
+    if {[llength $in_rise] < 2 || [llength $in_fall] < 2} {
+        fail "[llength $in_rise] rising and [llength $in_fall] falling input crossings\
+            from $from to $to, at least 2 of each needed"
+    }
+    set period [expr {([lindex $in_rise end] - [lindex $in_rise 0]) / ([llength $in_rise] - 1)}]
+    set result {}
+    foreach sense {rise fall} inputs [list $in_rise $in_fall] outputs [list $out_rise $out_fall] {
+        set delays {}
+        foreach t $inputs {
+            set wanted [expr {$t + $hint}]
+            set best ""
+            foreach candidate $outputs {
+                if {$best eq "" || abs($candidate - $wanted) < abs($best - $wanted)} {
+                    set best $candidate
+                }
+            }
+            if {$best eq "" || abs($best - $wanted) > $period / 4.0} {
+                fail "no $sense output crossing within a quarter period of [expr {$wanted}] s"
+            }
+            lappend delays [expr {$best - $t}]
+        }
+        lappend result [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}]
+    }
+    lappend result [expr {([lindex $result 0] + [lindex $result 1]) / 2.0}]
+    return $result
 }
 
 # ----------------------------------------------------------------------

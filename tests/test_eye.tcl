@@ -496,4 +496,85 @@ expect_fail eye_duty_stuck {
     eye::duty $time $values $middle 2e-9 18e-9
 } {0 rising and 0 falling crossings}
 
+# ----------------------------------------------------------------------
+# Crossings and delay
+# ----------------------------------------------------------------------
+
+# A 1010 input of straight edges and an output of the same edges, each
+# rising edge RISE late and each falling edge FALL late
+proc delayed_pair {rise fall} {
+    set period 200e-12
+    set time {}
+    set input {}
+    set output {}
+    for {set step 0} {$step <= 4000} {incr step} {
+        set t [expr {$step * 1e-12}]
+        lappend time $t
+        lappend input [square $t $period 0 0]
+        lappend output [square $t $period $rise $fall]
+    }
+    return [list $time $input $output]
+}
+
+# 0 to 1 ramp of 10 ps at the start of each period, 1 to 0 at its half
+proc square {t period rise fall} {
+    set phase [expr {fmod($t, $period)}]
+    set up [expr {min(max(($phase - $rise) / 10e-12, 0.0), 1.0)}]
+    set down [expr {min(max(($phase - $period / 2 - $fall) / 10e-12, 0.0), 1.0)}]
+    if {$phase < $period / 2 + $fall && $phase >= $rise} {
+        return [expr {$up}]
+    }
+    if {$phase >= $period / 2 + $fall} {
+        return [expr {1.0 - $down}]
+    }
+    return 0.0
+}
+
+# Unequal edge delays in both orders: each sense keeps its own delay.
+foreach {name rise fall} {delay_rise_slow 30e-12 10e-12 delay_fall_slow 10e-12 30e-12} {
+    case eye_$name {
+        lassign [delayed_pair $rise $fall] time input output
+        lassign [eye::delay $time $input 0.5 $output 0.5 0.3e-9 3.5e-9 20e-12] found_rise found_fall mean
+        near $found_rise $rise 0.2e-12
+        near $found_fall $fall 0.2e-12
+        near $mean 20e-12 0.2e-12
+    }
+}
+
+# An output that misses one falling edge has no match for it.
+expect_fail eye_delay_dropped_edge {
+    lassign [delayed_pair 20e-12 20e-12] time input output
+    set index [lsearch -real -sorted $time 1.1e-9]
+    for {set step $index} {$step < $index + 110} {incr step} {
+        lset output $step 1.0
+    }
+    eye::delay $time $input 0.5 $output 0.5 0.3e-9 3.5e-9 20e-12
+} {^eye: no fall output crossing within a quarter period}
+
+expect_fail eye_delay_no_input {
+    lassign [delayed_pair 20e-12 20e-12] time input output
+    eye::delay $time [lrepeat [llength $time] 0.0] 0.5 $output 0.5 0.3e-9 3.5e-9 20e-12
+} {^eye: 0 rising and 0 falling input crossings}
+
+case eye_value_at {
+    lassign [delayed_pair 20e-12 20e-12] time input output
+    near [eye::value_at $time $input 5.5e-12] 0.55 1e-9
+}
+
+expect_fail eye_value_outside {
+    lassign [delayed_pair 20e-12 20e-12] time input output
+    eye::value_at $time $input 5e-9
+} {lies outside the waveform}
+
+case eye_crossing_sense {
+    lassign [delayed_pair 20e-12 20e-12] time input output
+    near [eye::crossing $time $output 0.5 rise 0.1e-9] 225e-12 0.1e-12
+    near [eye::crossing $time $output 0.5 fall 0.1e-9] 125e-12 0.1e-12
+}
+
+expect_fail eye_crossing_bad_sense {
+    lassign [delayed_pair 20e-12 20e-12] time input output
+    eye::crossing $time $output 0.5 up 0
+} {^eye: sense 'up' is neither rise nor fall$}
+
 finish

@@ -1,0 +1,57 @@
+cml2cmos supply current with rx_cml_in driving it, both input states
+* ----------------------------------------------------------------------
+* cml2cmos.sp  own supply current of cml2cmos in both states
+* ----------------------------------------------------------------------
+
+* Each chain runs through rx_term from a 50 ohm source at VCM, with a
+* static input of 100 mV pp single-ended at the pad, and cml2cmos has a
+* supply of its own.  Y drives 20 fF.
+
+* supplies and reference
+vdd  VDD 0 {vdd}
+iref VDD IREF 50u
+x0 IREF VCM VBN VDD 0 bias_mirror
+
+* INP high
+vsp1 SP1 VCM 0.1
+vsn1 SN1 VCM -0.1
+rsp1 SP1 INP1 50
+rsn1 SN1 INN1 50
+x1 INP1 INN1 VCM VBN VDD 0 rx_term
+x2 INP1 INN1 OUTP1 OUTN1 VCM VBN VDD 0 rx_cml_in
+x3 OUTP1 OUTN1 Y1 VCM VBN VDD1 0 cml2cmos
+c1 Y1 0 20f
+vdd1 VDD1 0 {vdd}
+
+* INP low
+vsp2 SP2 VCM -0.1
+vsn2 SN2 VCM 0.1
+rsp2 SP2 INP2 50
+rsn2 SN2 INN2 50
+x4 INP2 INN2 VCM VBN VDD 0 rx_term
+x5 INP2 INN2 OUTP2 OUTN2 VCM VBN VDD 0 rx_cml_in
+x6 OUTP2 OUTN2 Y2 VCM VBN VDD2 0 cml2cmos
+c2 Y2 0 20f
+vdd2 VDD2 0 {vdd}
+
+* two idle slices, as the rest of the row's load on VCM and VBN
+x7 INP3 INN3 VCM VBN VDD 0 rx_term
+x8 INP3 INN3 OUTP3 OUTN3 VCM VBN VDD 0 rx_cml_in
+x9 OUTP3 OUTN3 Y3 VCM VBN VDD 0 cml2cmos
+x10 INP4 INN4 VCM VBN VDD 0 rx_term
+x11 INP4 INN4 OUTP4 OUTN4 VCM VBN VDD 0 rx_cml_in
+x12 OUTP4 OUTN4 Y4 VCM VBN VDD 0 cml2cmos
+
+.control
+op
+let supply_high_ma = -1000 * i(vdd1)
+let supply_low_ma  = -1000 * i(vdd2)
+let y_high_v       = v(Y1)
+let y_low_v        = v(Y2)
+echo "supply_high_ma = $&supply_high_ma"
+echo "supply_low_ma = $&supply_low_ma"
+echo "y_high_v = $&y_high_v"
+echo "y_low_v = $&y_low_v"
+.endc
+
+.end
