@@ -5,6 +5,7 @@
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 source [file join $test::root magic lib mos.tcl]
 source [file join $test::root magic lib polyres.tcl]
+source [file join $test::root magic lib logic.tcl]
 
 # ----------------------------------------------------------------------
 # Recorder in place of Magic
@@ -118,6 +119,24 @@ expect_fail mos_tie_side {
 expect_fail mos_tie_twice {
     row ties {right right}
 } {name a side twice}
+case mos_contacts_split {
+    row gate both contacts {above below}
+}
+expect_fail mos_contacts_one_gate_row {
+    row gate above contacts {above above}
+} {contacts need gate both, not above}
+expect_fail mos_contacts_short {
+    row gate both contacts {above}
+} {contacts name 1 fingers, not 2}
+expect_fail mos_contacts_long {
+    row gate both contacts {above below above}
+} {contacts name 3 fingers, not 2}
+expect_fail mos_contacts_side {
+    row gate both contacts {above left}
+} {contact side 'left' is not above or below}
+expect_fail mos_contacts_one_sided {
+    row gate both contacts {below below}
+} {leave the above row without a finger}
 expect_fail mos_kind {
     mos::row q 0 0 fingers 2 length 0.5 width 2.0
 } {kind 'q' is not n or p}
@@ -193,6 +212,29 @@ case mos_both_bars {
     assert {[llength [of_type $shapes pc]] == 4}
 }
 
+# An ABBA pair: the outer fingers join the upper bar only, the inner ones
+# the lower bar only, and each bar runs over its own fingers' heads.
+case mos_contacts_geometry {
+    set shapes [drawn {
+        set result [mos::row n 0 0 fingers 4 length 0.13 width 2.0 gate both \
+            contacts {above below below above}]
+    }]
+    set bars [dict get $result bars]
+    lassign [dict get $bars above] x1 - x2
+    assert {[near $x1 0.375] && [near $x2 2.445]} "upper bar $x1 $x2"
+    lassign [dict get $bars below] x1 - x2
+    assert {[near $x1 0.965] && [near $x2 1.855]} "lower bar $x1 $x2"
+    assert {[llength [of_type $shapes pc]] == 4} "[llength [of_type $shapes pc]] gate contacts, expected 4"
+    set lows {}
+    foreach shape [of_type $shapes poly] {
+        lassign $shape x1 y1 x2 y2
+        if {$y2 <= 0 && [near [expr {$x2 - $x1}] 0.13]} {
+            lappend lows [format %.2f $y1]
+        }
+    }
+    assert {[lsort $lows] eq {-0.18 -0.18 -0.47 -0.47}} "poly below the active area $lows"
+}
+
 # With both bars at the least gap, a contact fits from 0.44 um up.
 case mos_both_bars_at_limit {
     drawn {mos::row n 0 0 fingers 2 length 0.5 width 0.44 gate both gate_gap 0.14}
@@ -214,6 +256,57 @@ case mos_ties {
         assert {[lindex $right 0] - [lindex $strips end 2] >= 0.22 - 1e-6} "right tie Metal1"
     }
 }
+
+# ----------------------------------------------------------------------
+# Inverters
+# ----------------------------------------------------------------------
+
+# The NMOS ends 0.34 below the well edge and the PMOS starts 0.32 above
+# it, and both rows share one gate contact row.
+case logic_inverter_rows {
+    set shapes [drawn {
+        set result [logic::inverter 2.0 1.0 1.6]
+    }]
+    lassign [dict get $result n active] - y1 - y2
+    assert {[near $y1 8.46] && [near $y2 9.46]} "NMOS $y1 $y2"
+    lassign [dict get $result p active] - y1 - y2
+    assert {[near $y1 10.12] && [near $y2 11.72]} "PMOS $y1 $y2"
+    assert {[dict get $result n bars above] eq [dict get $result p bars below]} "two gate bars"
+    assert {[llength [lsort -unique [of_type $shapes pc]]] == 1} "gate contacts [of_type $shapes pc]"
+}
+
+case logic_inverter_sides {
+    foreach {input pad_x1 output_x1} {left 1.38 2.695 right 3.27 2.06} {
+        set result [dict create]
+        drawn {
+            set result [logic::inverter 2.0 1.0 1.6 $input]
+        }
+        lassign [dict get $result input] x1 - x2
+        assert {[near $x1 $pad_x1] && [near [expr {$x2 - $x1}] 0.40]} "$input pad at $x1 $x2"
+        lassign [dict get $result output] x1 y1 x2 y2
+        assert {[near $x1 $output_x1] && [near [expr {$x2 - $x1}] 0.30]} "$input output at $x1 $x2"
+        assert {[near $y1 9.14] && [near $y2 10.44]} "$input output from $y1 to $y2"
+    }
+}
+
+# The source strips run into the rails: VSS at y = 0, VDD at the height.
+case logic_inverter_sources {
+    set shapes [drawn {
+        logic::inverter 2.0 1.0 1.6 right
+    }]
+    set rails {}
+    foreach shape [of_type $shapes metal1] {
+        lassign $shape x1 y1 x2 y2
+        if {[near $y1 0] || [near $y2 $slice::height]} {
+            lappend rails [format "%.3f %.3f" $x1 $x2]
+        }
+    }
+    assert {$rails eq {{2.635 3.050} {2.635 3.050}}} "rail strips $rails"
+}
+
+expect_fail logic_inverter_side {
+    drawn {logic::inverter 2.0 1.0 1.6 top}
+} {input side 'top' is not left or right}
 
 # ----------------------------------------------------------------------
 # Poly resistors

@@ -35,6 +35,7 @@ namespace eval mos {
         gate_cut  0.16
         metal     strip
         ties      {}
+        contacts  {}
         tie_width 0.30
         tie_gap   0.21
     }
@@ -110,6 +111,28 @@ proc mos::check {options} {
     if {[llength [lsort -unique $ties]] != [llength $ties]} {
         error "mos: ties '$ties' name a side twice"
     }
+
+    # gate contact row of each finger, for a row whose fingers split
+    # between two gate nets
+    set contacts [dict get $options contacts]
+    if {$contacts ne ""} {
+        if {$gate ne "both"} {
+            error "mos: contacts need gate both, not $gate"
+        }
+        if {[llength $contacts] != $fingers} {
+            error "mos: contacts name [llength $contacts] fingers, not $fingers"
+        }
+        foreach side $contacts {
+            if {$side ni {above below}} {
+                error "mos: contact side '$side' is not above or below"
+            }
+        }
+        foreach side {above below} {
+            if {$side ni $contacts} {
+                error "mos: contacts leave the $side row without a finger"
+            }
+        }
+    }
     return $options
 }
 
@@ -167,6 +190,8 @@ proc mos::sources {strips} {
 #   metal                 strip Metal1 as wide as the strip or as its contact
 #   ties                  tie columns on the left, the right or both
 #   tie_width tie_gap     tie column width, and its gap to the active area
+#   contacts              with gate both, the row (above or below) of each
+#                         finger, so the two bars carry two gate nets
 # Strip Metal1 keeps the Metal1 space to a gate bar. The NWell of a p row
 # is the caller's. Returns a dict of boxes: active, gates, strips (Metal1,
 # sources even, drains odd), cuts, bars (by side) and ties (by side).
@@ -194,7 +219,7 @@ proc mos::row {kind x y args} {
     set y2 [expr {$y + $width}]
     draw::rect $diffusion $x $y $x2 $y2
 
-    # gate contact rows, and the poly end on a side without one
+    # gate contact rows
     set sides [expr {$gate eq "both" ? {above below} : [list $gate]}]
     set rows {}
     foreach side $sides {
@@ -207,40 +232,41 @@ proc mos::row {kind x y args} {
         }
         dict set rows $side [list $cut_y1 $cut_y2]
     }
-    set poly_y1 [expr {[dict exists $rows below] ? [lindex [dict get $rows below] 0] - $cut_cover : $y - $poly_end}]
-    set poly_y2 [expr {[dict exists $rows above] ? [lindex [dict get $rows above] 1] + $cut_cover : $y2 + $poly_end}]
 
-    # gates
+    # gates, each joined to its own contact rows
     set gates {}
-    set heads {}
+    set joined {}
     for {set finger 0} {$finger < $fingers} {incr finger} {
         set gate_x1 [expr {$x + $strip + $finger * $pitch}]
         set gate_x2 [expr {$gate_x1 + $length}]
+        set own [expr {$contacts eq "" ? $sides : [list [lindex $contacts $finger]]}]
+        set poly_y1 [expr {"below" in $own ? [lindex [dict get $rows below] 0] - $cut_cover : $y - $poly_end}]
+        set poly_y2 [expr {"above" in $own ? [lindex [dict get $rows above] 1] + $cut_cover : $y2 + $poly_end}]
         draw::rect $gate_type $gate_x1 $y $gate_x2 $y2
         draw::rect poly $gate_x1 $poly_y1 $gate_x2 $y
         draw::rect poly $gate_x1 $y2 $gate_x2 $poly_y2
         lappend gates [list $gate_x1 $y $gate_x2 $y2]
 
         lassign [head $gate_x1 $gate_x2] head_x1 head_x2
-        lappend heads [list $head_x1 $head_x2]
         set middle [expr {($gate_x1 + $gate_x2) / 2.0}]
         set cut_x1 [expr {min($gate_x1 + $cut_cover, $middle - $contact / 2.0)}]
         set cut_x2 [expr {max($gate_x2 - $cut_cover, $middle + $contact / 2.0)}]
-        dict for {side row} $rows {
-            lassign $row cut_y1 cut_y2
+        foreach side $own {
+            lassign [dict get $rows $side] cut_y1 cut_y2
             if {$head_x1 < $gate_x1} {
                 draw::rect poly $head_x1 [expr {$cut_y1 - $cut_cover}] $head_x2 [expr {$cut_y2 + $cut_cover}]
             }
             draw::rect pc $cut_x1 $cut_y1 $cut_x2 $cut_y2
+            dict lappend joined $side [list $head_x1 $head_x2]
         }
     }
 
-    # gate bars over the contact rows
+    # gate bars over the contact rows, from the first head on each to the last
     set bars {}
-    set bar_x1 [lindex $heads 0 0]
-    set bar_x2 [lindex $heads end 1]
     dict for {side row} $rows {
         lassign $row cut_y1 cut_y2
+        set bar_x1 [lindex [dict get $joined $side] 0 0]
+        set bar_x2 [lindex [dict get $joined $side] end 1]
         set bar [list $bar_x1 [expr {$cut_y1 - $bar_cover}] $bar_x2 [expr {$cut_y2 + $bar_cover}]]
         draw::rect metal1 {*}$bar
         dict set bars $side $bar

@@ -127,6 +127,17 @@ proc slice::tracks {width} {
     }
 }
 
+# Via stack from metal LEVEL up to the bias track NAME, over X1..X2
+proc slice::stack {name level x1 x2} {
+    lassign [track $name] y1 y2
+    for {set upper [expr {$level + 1}]} {$upper <= 4} {incr upper} {
+        draw::rect [draw::metal $upper] $x1 $y1 $x2 $y2
+    }
+    for {set via $level} {$via <= 4} {incr via} {
+        draw::via $via $x1 $y1 $x2 $y2
+    }
+}
+
 # Ports of the shared parts, numbered from FIRST in the order VDD VSS VCM VBN
 proc slice::pins {width first} {
     set index $first
