@@ -17,7 +17,7 @@ CHAR_WORKERS := $(shell echo $$(( $(JOBS) / 2 > 1 ? $(JOBS) / 2 : 1 )))
 
 PAD_CELLS  := esd_dual_a esd_dual_b esd_dual_c esd_dual_d
 FILLERS    := rx_fill_1 rx_fill_2 rx_fill_4 rx_fill_8
-SLICE_CELLS := rx_term rx_endcap rx_cml_in bias_mirror $(FILLERS)
+SLICE_CELLS := rx_term rx_endcap rx_cml_in cml2cmos bias_mirror $(FILLERS)
 NPN_CELLS  := rx_cml_in bias_mirror
 LOGIC_CELLS := rx_cml_in
 PLAIN_CELLS := $(filter-out $(LOGIC_CELLS),$(SLICE_CELLS))
@@ -75,6 +75,8 @@ $(PAD_CELLS:%=build/gds/%.gds): build/gds/%.gds: magic/%.tcl $(PAD_LIB) tools/ma
 
 $(SLICE_CELLS:%=build/gds/%.gds): build/gds/%.gds: magic/%.tcl $(SLICE_LIB) tools/magic.sh $(MAGICRC)
 	bash tools/magic.sh gds $< $*
+
+build/gds/cml2cmos.gds: magic/lib/logic.tcl
 
 # npn13G2 devices come from the kit's KLayout PCells.
 $(NPN_CELLS:%=build/gds/%.gds): $(DEVICES) magic/lib/npn.tcl
