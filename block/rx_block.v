@@ -24,7 +24,11 @@ module rx_block (
     output outp2,
     output outn2,
     output outp3,
-    output outn3
+    output outn3,
+    output y0,
+    output y1,
+    output y2,
+    output y3
 );
 
     // row ends
@@ -40,14 +44,18 @@ module rx_block (
     // slices
     rx_term     term_0 (.INP(inp0), .INN(inn0));
     rx_cml_in   cml_0  (.INP(inp0), .INN(inn0), .OUTP(outp0), .OUTN(outn0));
+    cml2cmos    cmos_0 (.INP(outp0), .INN(outn0), .Y(y0));
 
     rx_term     term_1 (.INP(inp1), .INN(inn1));
     rx_cml_in   cml_1  (.INP(inp1), .INN(inn1), .OUTP(outp1), .OUTN(outn1));
+    cml2cmos    cmos_1 (.INP(outp1), .INN(outn1), .Y(y1));
 
     rx_term     term_2 (.INP(inp2), .INN(inn2));
     rx_cml_in   cml_2  (.INP(inp2), .INN(inn2), .OUTP(outp2), .OUTN(outn2));
+    cml2cmos    cmos_2 (.INP(outp2), .INN(outn2), .Y(y2));
 
     rx_term     term_3 (.INP(inp3), .INN(inn3));
     rx_cml_in   cml_3  (.INP(inp3), .INN(inn3), .OUTP(outp3), .OUTN(outn3));
+    cml2cmos    cmos_3 (.INP(outp3), .INN(outn3), .Y(y3));
 
 endmodule
