@@ -1,6 +1,6 @@
-cml2cmos supply current with rx_cml_in driving it, both input states
+cml2cmos supply current and headroom with rx_cml_in driving it
 * ----------------------------------------------------------------------
-* cml2cmos.sp  own supply current of cml2cmos in both states
+* cml2cmos.sp  supply current and headroom of cml2cmos
 * ----------------------------------------------------------------------
 
 * Each chain runs through rx_term from a 50 ohm source at VCM, with a
@@ -34,10 +34,14 @@ x6 OUTP2 OUTN2 Y2 VCM VBN VDD2 0 cml2cmos
 c2 Y2 0 20f
 vdd2 VDD2 0 {vdd}
 
-* two idle slices, as the rest of the row's load on VCM and VBN
+* equal inputs, where the pair's headroom is least
+rsp3 VCM INP3 50
+rsn3 VCM INN3 50
 x7 INP3 INN3 VCM VBN VDD 0 rx_term
 x8 INP3 INN3 OUTP3 OUTN3 VCM VBN VDD 0 rx_cml_in
 x9 OUTP3 OUTN3 Y3 VCM VBN VDD 0 cml2cmos
+
+* one idle slice, as the rest of the row's load on VCM and VBN
 x10 INP4 INN4 VCM VBN VDD 0 rx_term
 x11 INP4 INN4 OUTP4 OUTN4 VCM VBN VDD 0 rx_cml_in
 x12 OUTP4 OUTN4 Y4 VCM VBN VDD 0 cml2cmos
@@ -52,6 +56,10 @@ echo "supply_high_ma = $&supply_high_ma"
 echo "supply_low_ma = $&supply_low_ma"
 echo "y_high_v = $&y_high_v"
 echo "y_low_v = $&y_low_v"
+let pair_vds_v = min(v(x9.X) - v(x9.SA), v(x9.Z) - v(x9.SB))
+let tail_vds_v = min(v(x9.SA), v(x9.SB))
+echo "pair_vds_v = $&pair_vds_v"
+echo "tail_vds_v = $&tail_vds_v"
 .endc
 
 .end

@@ -124,6 +124,10 @@ sites of 0.48 um, and the area is signoff's figure.
      - 89
      - 645.9
      - npn13G2 CML input pair with rppd loads and an NMOS tail (rx_cml_in datasheet)
+   * - cml2cmos
+     - 50
+     - 362.9
+     - CML to CMOS converter, two NMOS-pair OTAs and an inverter chain (cml2cmos datasheet)
    * - bias_mirror
      - 114
      - 827.4
@@ -139,8 +143,8 @@ sites of 0.48 um, and the area is signoff's figure.
 
 The cells without logic carry no signal pin in Liberty. Their Liberty is
 written from their LEF by char/plain_liberty.tcl, and signoff/slice.toml
-biases their analog ports. char/characterise.tcl adds rx_cml_in from the
-netlist that ``signoff extract`` writes (``make lib``). The fillers have no bench,
+biases their analog ports. char/characterise.tcl adds rx_cml_in and
+cml2cmos from the netlists that ``signoff extract`` writes (``make lib``). The fillers have no bench,
 and the configuration gives the reason.
 
 5.1 rx_term
@@ -239,7 +243,8 @@ the drawn MIM sizes, 0.563 pF, and requires the bench within 10 %. The
 
 The block rx_block (block/) proves that the cells abut and route. Its
 Verilog holds four slices, each an rx_term whose INP and INN go on to an
-rx_cml_in, with the outputs and the inputs on block pins, one
+rx_cml_in whose OUTP and OUTN go on to a cml2cmos, with the inputs, the
+CML outputs and each Y on block pins, one
 bias_mirror in each row with its IREF on a block pin, and one rx_endcap at
 each end of each row. block/flow.tcl builds it in OpenROAD. The flow sets
 two rows, the second flipped, fixes the end caps, a bias column and the
@@ -256,7 +261,7 @@ below (``make block``).
 .. image:: images/rx_block.png
    :alt: routed block rx_block, two rows
 
-The block is 465.60 x 35.04 um with 64 instances and every row cell is
-used. In the run of this landing the router ended with no violation, and
-signoff's routed check passed its DRC (the kit's KLayout deck) and LVS
-(56 devices).
+The block is 525.60 x 35.04 um with 76 instances and every row cell is
+used. In the run of the cml2cmos landing the router ended with no
+violation, and signoff's routed check passed its DRC (the kit's KLayout
+deck) and LVS (128 devices).

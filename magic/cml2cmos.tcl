@@ -37,12 +37,14 @@ namespace eval c2c {
     variable frame_gap    0.30
 
     # inverters from left to right: name, NMOS and PMOS width, input
-    # side and the gap to the one before
+    # side and the gap to the one before.  X and Z swing from the pair's
+    # source node to VDD, so MI1 and MI3 take a wide PMOS that puts
+    # their threshold near the middle of that swing.
     variable inverters {
-        MI1 1.0 1.6 left  0
+        MI1 1.0 3.5 left  0
         MI7 2.0 4.0 left  0.25
         MI5 1.0 1.6 right 0.30
-        MI3 1.0 1.6 right 0.25
+        MI3 1.0 3.5 right 0.25
     }
 
     # signal pins on Metal2 tracks under the inverters
@@ -226,6 +228,10 @@ proc c2c::ota {side lower} {
     }
     rect $side metal2 [lindex $columns 0 0] $bus_y1 [lindex $columns end 2] $bus_y2
 
+    # probe label on the source node, no port
+    lassign [mirror $side [lindex $columns 0 0] [lindex $columns end 2]] sx1 sx2
+    probe [expr {$side eq "left" ? "SA" : "SB"}] [list $sx1 $bus_y1 $sx2 $bus_y2] metal2
+
     # pair drains up to the PMOS drains, diode drains onto the PMOS gate bar
     set load_strips [dict get $load_row strips]
     lassign [dict get $load_row bars below] - load_bar_y1
@@ -389,12 +395,12 @@ proc c2c::chain {x_outputs z_outputs} {
 # Cell
 # ----------------------------------------------------------------------
 
-proc c2c::probe {name box} {
+proc c2c::probe {name box {layer metal3}} {
     lassign $box x1 y1 x2 y2
     set middle [expr {($x1 + $x2) / 2.0}]
     box values [draw::snap [expr {$middle - 0.1}]]um [draw::snap $y1]um \
         [draw::snap [expr {$middle + 0.1}]]um [draw::snap $y2]um
-    label $name c metal3
+    label $name c $layer
     select clear
 }
 

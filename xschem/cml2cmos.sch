@@ -9,6 +9,7 @@ T {OTA a (MA1 to MA5) gives X, which follows INP, and OTA b (MB1 to MB5) gives Z
 T {X reaches M through one inverter and Z through two, so the edges of both paths average at M} 0 -300 0 0 0.3 0.3 {}
 T {MI7 and MI8 drive Y, which follows INP, and the tails MA5 and MB5 mirror VBN} 0 -260 0 0 0.3 0.3 {}
 T {X and Z are labelled in the layout for the benches, and VCM passes through on its Metal5 track} 0 -220 0 0 0.3 0.3 {}
+T {X and Z swing from the pair's source node to VDD, so MI2 and MI4 are wide and MI1 and MI3 switch near the middle of that swing} 0 -180 0 0 0.3 0.3 {}
 C {iopin.sym} -300 -150 0 0 {name=p1 lab=INP}
 C {iopin.sym} -300 -100 0 0 {name=p2 lab=INN}
 C {iopin.sym} -300 -50 0 0 {name=p3 lab=Y}
@@ -150,7 +151,7 @@ C {lab_pin.sym} 820 180 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 820 150 0 1 {name=l44 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MI2
 l=0.13u
-w=1.6u
+w=3.5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -174,7 +175,7 @@ C {lab_pin.sym} 970 180 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 970 150 0 1 {name=l52 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 950 0 0 0 {name=MI4
 l=0.13u
-w=1.6u
+w=3.5u
 ng=1
 m=1
 model=sg13_lv_pmos
