@@ -41,6 +41,14 @@ x7 INP3 INN3 VCM VBN VDD 0 rx_term
 x8 INP3 INN3 OUTP3 OUTN3 VCM VBN VDD 0 rx_cml_in
 x9 OUTP3 OUTN3 Y3 VCM VBN VDD 0 cml2cmos
 
+* INP high at the levels of the Liberty file, as the characteriser
+* drives the cell for its standing power
+vlp LP 0 {vdd - 0.05}
+vln LN 0 {vdd - 0.2}
+x13 LP LN Y5 VCM VBN VDD5 0 cml2cmos
+c5 Y5 0 20f
+vdd5 VDD5 0 {vdd}
+
 * one idle slice, as the rest of the row's load on VCM and VBN
 x10 INP4 INN4 VCM VBN VDD 0 rx_term
 x11 INP4 INN4 OUTP4 OUTN4 VCM VBN VDD 0 rx_cml_in
@@ -50,10 +58,12 @@ x12 OUTP4 OUTN4 Y4 VCM VBN VDD 0 cml2cmos
 op
 let supply_high_ma = -1000 * i(vdd1)
 let supply_low_ma  = -1000 * i(vdd2)
+let supply_liberty_ma = -1000 * i(vdd5)
 let y_high_v       = v(Y1)
 let y_low_v        = v(Y2)
 echo "supply_high_ma = $&supply_high_ma"
 echo "supply_low_ma = $&supply_low_ma"
+echo "supply_liberty_ma = $&supply_liberty_ma"
 echo "y_high_v = $&y_high_v"
 echo "y_low_v = $&y_low_v"
 let pair_vds_v = min(v(x9.X) - v(x9.SA), v(x9.Z) - v(x9.SB))

@@ -10,9 +10,14 @@ set usage "usage: tclsh char/power_check.tcl REPORT.json LIBRARY.lib ..."
 # current, given as a row or in mA.  The tail of rx_cml_in is its only
 # path from VDD.  bias_mirror draws 4 x IREF in the VCM resistor (M2),
 # 8 x IREF into VBN (M5) and IREF in the PMOS diode (M4), so 13 x 50 uA.
+# cml2cmos's tails mirror VBN near their threshold, where no square law
+# gives a hand current.  Its bench at the Liberty's input levels is the
+# supply, and the same bench with rx_cml_in driving it stands in for the
+# hand figure.
 set cells {
     rx_cml_in   {supply cml_supply_equal    hand {row cml_tail_equal}}
     bias_mirror {supply bias_supply_current hand {mA 0.650}}
+    cml2cmos    {supply c2c_supply_liberty  hand {row c2c_supply_high}}
 }
 
 # Mirror ratios and base currents move the cells a few percent off the

@@ -158,12 +158,12 @@ The changes made for cml2cmos, the leakage rule, the maximum rate, the kit's cla
      - At ss, -40 C and 10 Gb/s an eye of 0.16 V on OUTP - OUTN reads 62 % of a single-ended swing and passes at 31 % of the differential one. A stuck Y passes 0 against 0.6 x 0, a Y that drops bits reads 100 %, and a rail-to-rail Y keeps a full vertical eye with its edges spread.
      - major
      - Samples sorted by the sent bit after the measured latency, rx_cml_in's vertical eye against twice the static single-ended swing, Y judged by its horizontal opening at VDD/2 (0.6 UI), and stuck, dropped-bit and half-bit cases as tests that must fail.
-     - Not built yet (slice:spec:rate_*, ciopadslice:study:receiver)
+     - study/eye.tcl and the bench rate (study/rate_bench.tcl) in ``signoff run signoff/slice.toml``. The static swing comes from the operating point of the same run, never from the waveform. tests/test_eye.tcl holds the cases eye_stuck, eye_inverted, eye_dropped_bit, eye_half_bit_pulses, eye_closed, eye_limit_vertical_* and eye_limit_horizontal_* (0.59 fails and 0.61 passes), two eyes of unequal opening in both orders, and missing and garbled waveforms. In the run of the cml2cmos landing rx_cml_in reached 32 Gb/s at tt and 25 Gb/s at ss (vertical 60.4 to 68.0 % of twice the static swing at that rate), and the chain 8 Gb/s at tt and 5 Gb/s at ss (horizontal 0.82 to 0.99 UI).
    * - U4
      - On a 1010 pattern a correct Y is high for a whole bit, so a duty cycle of 45 to 55 % of the bit period fails it and passes a Y with half-bit pulses, and the pattern hides the drift of an AC-coupled input over PRBS7's seven equal bits.
      - major
      - The duty cycle is the high time over the two-bit period of 1010, and the horizontal eye of Y on PRBS7 is a row too.
-     - Not built yet (ciopadslice:cell:cml2cmos)
+     - Rows rate_chain_duty (45 to 55 %) and rate_chain_horizontal (0.6 UI) of the bench rate, both at the chain's rate. tests/test_eye.tcl holds eye_duty_whole_bit (a correct Y reads 50 %, not 100 %) and duty cases of 44, 50 and 56 %. cml2cmos is DC-coupled, so the drift of an AC-coupled input does not arise, and the PRBS7 row would show one. In the run of the cml2cmos landing the duty cycle read 47.7 to 51.1 % at the six points (L12 gives the first layout's miss).
    * - U5
      - The rate rows, the clamp and window benches and the parts to come need more than the 25 minutes left of a 60-minute budget on 2 cores.
      - major
@@ -308,6 +308,11 @@ The findings are listed in the following table.
      - minor
      - None. Source and drain of every finger lie on VSS and the gate on VBN, so the contacts carry only the current that charges the gate capacitance when VBN moves. 251 contacts remain.
      - Reasoned from the layout script of rx_endcap, not run.
+   * - L12
+     - The first layout of cml2cmos, with all three small inverters at 1 um NMOS and 1.6 um PMOS, read a duty cycle of 39.5 % at tt and 25 C and 43.3 % at tt and -40 C at the chain's rate of 8 Gb/s. X and Z swing from the pair's source node to VDD, and an inverter threshold near VDD/2 lies in the lower third of that swing.
+     - major
+     - The first inverters of both paths (MI1 to MI4) carry a 3.5 um PMOS, which puts their threshold near the middle of the swing of X and Z. A schematic sweep of that width, with 3 to 5 fF added on the internal nodes, chose it.
+     - Row rate_chain_duty in ``signoff run signoff/slice.toml``: 39.5 % before and 47.7 to 51.1 % after, both runs of the cml2cmos landing.
 
 5 Points that held
 ==================

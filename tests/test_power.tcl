@@ -197,8 +197,10 @@ case liberty_merge_standing_power {
 # ----------------------------------------------------------------------
 
 # The case report prints, at tt 25 C and ss 125 C, supply currents of
-# 0.80 and 0.75 mA (rx_cml_in, tails 0.81 and 0.76 mA) and 0.66 and
-# 0.64 mA (bias_mirror), which the case libraries match exactly.
+# 0.80 and 0.75 mA (rx_cml_in, tails 0.81 and 0.76 mA), 0.66 and
+# 0.64 mA (bias_mirror) and 0.45 and 0.40 mA (cml2cmos at the Liberty
+# levels, 0.44 and 0.41 mA driven by rx_cml_in), which the case libraries
+# match exactly.
 set report $cases/power_report/report.json
 set tt_lib $cases/power_tt.lib
 set ss_lib $cases/power_ss.lib
@@ -231,7 +233,7 @@ proc library_copy {name path mapping} {
 
 case power_check_equal {
     set result [check $report $tt_lib $ss_lib]
-    expect_exit $result 0 {2 libraries, 2 cells each, within 5 % of the benches$}
+    expect_exit $result 0 {2 libraries, 3 cells each, within 5 % of the benches$}
     assert {[regexp -line {rx_cml_in at tt, 25 C: Liberty 0.9600 mW, bench 0.8 mA x 1.20 V} [dict get $result output]]} "tt line"
 }
 
@@ -329,7 +331,7 @@ case power_check_liberty_without_cell {
 }
 
 case power_check_liberty_other_unit {
-    set path [library_copy unit.lib $tt_lib [list {"1pW"} {"1nW"} 9.6e+08 9.6e+05 7.92e+08 7.92e+05]]
+    set path [library_copy unit.lib $tt_lib [list {"1pW"} {"1nW"} 9.6e+08 9.6e+05 7.92e+08 7.92e+05 5.4e+08 5.4e+05]]
     expect_exit [check $report $path] 0
 }
 

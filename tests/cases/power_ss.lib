@@ -30,4 +30,8 @@ library (ciopadslice_ss) {
       }
     }
   }
+  cell (cml2cmos) {
+    area : 362.88;
+    cell_leakage_power : 4.32e+08;
+  }
 }

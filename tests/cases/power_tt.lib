@@ -30,4 +30,8 @@ library (ciopadslice_tt) {
       }
     }
   }
+  cell (cml2cmos) {
+    area : 362.88;
+    cell_leakage_power : 5.4e+08;
+  }
 }
