@@ -307,3 +307,23 @@ proc ngspice::read_text {path} {
     close $channel
     return $text
 }
+
+# Writes TEXT as FOLDER/NAME.sp, runs ngspice on it on one thread and
+# returns its output; a failed run or an error line in the log is an
+# error that names the log.
+proc ngspice::run_deck {folder name text} {
+    set deck [file join $folder $name.sp]
+    set channel [open $deck w]
+    puts $channel $text
+    close $channel
+    set ::env(OMP_NUM_THREADS) 1
+    set log [file join $folder $name.log]
+    set status [catch {exec ngspice -b $deck > $log 2>@1} message]
+    set output [read_text $log]
+    set problems [errors $output]
+    if {$status || [llength $problems]} {
+        set reason [expr {[llength $problems] ? [lindex $problems 0] : [string trim $message]}]
+        error "ngspice on $name.sp: $reason, see $log"
+    }
+    return $output
+}

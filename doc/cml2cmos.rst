@@ -84,7 +84,30 @@ extracted netlist with rx_cml_in driving the cell through rx_term, VCM
 and VBN from bias_mirror. The figures of the ``signoff run
 signoff/slice.toml`` of this landing are listed in the following table.
 
-@HEADROOM@
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt -40 C
+     - tt 25 C
+     - tt 125 C
+     - ss -40 C
+     - ss 25 C
+     - ss 125 C
+   * - least pair Vds, equal inputs (V)
+     - 0.208
+     - 0.206
+     - 0.219
+     - 0.181
+     - 0.181
+     - 0.195
+   * - least tail Vds, equal inputs (V)
+     - 0.379
+     - 0.407
+     - 0.448
+     - 0.226
+     - 0.250
+     - 0.289
 
 Before the layout was drawn, an ngspice operating point of the
 schematic netlist at ss, 1.08 V and -40 C with both inputs at
@@ -102,7 +125,60 @@ capacitance and the standing power from the Liberty written by
 char/characterise.tcl (lib/ciopadslice_tt.lib and _ss.lib), and the duty
 cycle from the rate bench (section 5). Y drives 20 fF in every bench.
 
-@FIGURES@
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt 25 C
+     - ss -40 C
+     - ss 125 C
+     - Limit
+   * - supply current, driven by rx_cml_in, INP high / low (mA)
+     - 0.453 / 0.453
+     - 0.397 / 0.397
+     - 0.399 / 0.399
+     - 0.30 to 0.60
+   * - supply current, inputs at the Liberty levels (mA)
+     - 0.463
+     - 0.434
+     - 0.424
+     - stated only
+   * - Liberty standing power (mW)
+     - 0.555
+     - (ss 125 C) 0.457
+     -
+     - stated only
+   * - delay INP to Y into 20 fF, rise / fall (ps)
+     - 187.5 / 181.0
+     - (ss 125 C) 249.2 / 256.1
+     -
+     - stated only
+   * - output transition into 20 fF, rise / fall (ps)
+     - 35.0 / 32.5
+     - (ss 125 C) 54.2 / 52.0
+     -
+     - stated only
+   * - input capacitance INP / INN (fF)
+     - 49.2 / 48.6
+     - (ss 125 C) 46.6 / 46.1
+     -
+     - stated only
+   * - duty cycle of Y on 1010 at the chain's rate (%)
+     - 49.8 (8 Gb/s)
+     - 50.7 (5 Gb/s)
+     - 50.7 (5 Gb/s)
+     - 45 to 55
+
+The delays and transitions are interpolated between the 12 fF and 24 fF
+columns of the Liberty tables at 20 ps input transition. The Liberty
+inputs swing only 0.15 V (VDD - 0.2 V to VDD - 0.05 V), so the delay from
+the 50 % point of that swing is longer than in the chain, where
+rx_cml_in swings about 0.29 V: the rate bench gives 174 ps from the pad to
+Y at tt and 25 C, rx_cml_in included. The input capacitance is the
+Liberty pin capacitance that signoff's arcs check holds to ngspice; it
+includes the Miller charge of the pair at the small Liberty swing. At
+tt and -40 C and at tt and 125 C the duty cycle read 51.1 % and 47.7 %
+at 8 Gb/s.
 
 The supply band of 0.30 to 0.60 mA is this datasheet's statement: the
 two tails mirror VBN, which bias_mirror sets for rx_cml_in's triode tail,

@@ -30,14 +30,84 @@ benches also run at -40 C and 125 C at each corner.
 The figures of each cell and of the chain are listed in the following
 table, at 25 C at tt and at -40 C and 125 C at ss.
 
-@TABLE@
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt 25 C
+     - ss -40 C
+     - ss 125 C
+     - Source
+   * - rx_cml_in single-ended swing at 100 mV pp (V)
+     - 0.291
+     - 0.315
+     - 0.284
+     - bench rate
+   * - rx_cml_in supply current (mA)
+     - 0.814
+     - 0.756
+     - 0.768
+     - bench headroom
+   * - rx_cml_in delay into 48 fF, rise / fall (ps)
+     - 15.6 / 15.3
+     - (ss 125 C) 19.1 / 18.0
+     -
+     - Liberty
+   * - rx_cml_in maximum rate (Gb/s)
+     - 32
+     - 25
+     - 25
+     - bench rate
+   * - cml2cmos output swing (V)
+     - 0 to 1.20
+     - 0 to 1.08
+     - 0 to 1.08
+     - bench cml2cmos
+   * - cml2cmos supply current (mA)
+     - 0.453
+     - 0.397
+     - 0.399
+     - bench cml2cmos
+   * - cml2cmos delay into 20 fF, rise / fall (ps)
+     - 187.5 / 181.0
+     - (ss 125 C) 249.2 / 256.1
+     -
+     - Liberty
+   * - chain maximum rate (Gb/s)
+     - 8
+     - 5
+     - 5
+     - bench rate
+   * - chain delay, pad to Y (ps)
+     - 174.0
+     - 225.0
+     - 236.8
+     - bench rate
+   * - chain supply power on PRBS7 at its rate (mW)
+     - 1.712
+     - 1.381
+     - 1.370
+     - bench rate
+   * - chain energy per bit at its rate (fJ)
+     - 214.0
+     - 276.2
+     - 274.0
+     - bench rate
+   * - duty cycle of Y on 1010 at the chain's rate (%)
+     - 49.8
+     - 50.7
+     - 50.7
+     - bench rate
 
 The swing is rx_cml_in's static single-ended swing at 100 mV pp (bench
 rate, from the operating point before its transient). The supply current
-is each cell's own VDD current with equal inputs (bench headroom for
-rx_cml_in, bench cml2cmos for cml2cmos, in both states equal to four
-figures). The cell delays are the Liberty values at 20 ps input
-transition: rx_cml_in into 6 fF, cml2cmos into 20 fF (0.02 pF). The
+is each cell's own VDD current: rx_cml_in with equal inputs (bench
+headroom), cml2cmos with INP high while rx_cml_in drives it (bench
+cml2cmos, equal to four figures in both states). The cell delays are the
+Liberty values at 20 ps input transition (lib/ciopadslice_tt.lib and
+_ss.lib): rx_cml_in into 48 fF, the grid point nearest cml2cmos's input
+capacitance of 49 fF, and cml2cmos into 20 fF, interpolated between its
+12 fF and 24 fF columns. The
 chain's delay is the mean of both edges from the pad's zero crossing to
 Y at VDD/2, on 1010 at the chain's rate. The energy per bit is the
 supply power of rx_cml_in and cml2cmos of one PRBS7 chain over the rate.
@@ -64,7 +134,71 @@ opening reaches 60 % of the static differential swing (twice the static
 single-ended swing of the same run). The chain's eye is read on Y with
 20 fF and is open when its horizontal opening at VDD/2 reaches 0.6 UI.
 
-@RATES@
+The figures of the search at each point are listed in the following
+table. The vertical opening is a share of twice the static swing, both at
+rx_cml_in's rate, and the horizontal opening is that of Y at the chain's
+rate, the worse of the two amplitudes in each case.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - rx_cml_in (Gb/s)
+     - vertical (%)
+     - chain (Gb/s)
+     - horizontal (UI)
+     - duty (%)
+     - hand ratio
+   * - tt, -40 C
+     - 32
+     - 61.1
+     - 8
+     - 0.95
+     - 51.1
+     - 0.98
+   * - tt, 25 C
+     - 32
+     - 60.8
+     - 8
+     - 0.92
+     - 49.8
+     - 0.97
+   * - tt, 125 C
+     - 32
+     - 60.4
+     - 8
+     - 0.82
+     - 47.7
+     - 0.93
+   * - ss, -40 C
+     - 25
+     - 68.0
+     - 5
+     - 0.98
+     - 50.7
+     - 1.13
+   * - ss, 25 C
+     - 25
+     - 67.7
+     - 5
+     - 0.99
+     - 50.5
+     - 1.12
+   * - ss, 125 C
+     - 25
+     - 66.5
+     - 5
+     - 0.98
+     - 50.7
+     - 1.08
+
+The limits are the specification's: rx_cml_in at least 10 Gb/s, the
+chain at least 5 Gb/s, the horizontal opening at least 0.6 UI and the
+duty cycle 45 to 55 %. The chain is held by cml2cmos, whose OTA outputs
+swing nearly rail to rail on about 0.2 mA a side, and at ss its eye that
+is open at 5 Gb/s is closed at 8 Gb/s. The search assumes that an eye,
+once closed, stays closed at the higher rates; a pass above a listed
+failure is printed as a note and not taken.
 
 The rate found for rx_cml_in is compared with a hand rate. A first-order
 front end of time constant tau opens its eye to 1 - 2 exp(-UI / tau) of
@@ -80,7 +214,25 @@ outputs, is read by the bench input_cap (benches/input_cap.sp) as the
 imaginary part of the node admittance. The figures are listed in the
 following table.
 
-@INPUT@
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+   * - INP capacitance at 1 MHz (fF)
+     - 68.9
+     - 70.1
+   * - INP capacitance at 10 GHz (fF)
+     - 55.9
+     - 56.5
+   * - INP conductance at 10 GHz (mS)
+     - 20.6
+     - 18.5
+
+The conductance is rx_term's 50 ohm in the main (20 mS), and the rest is
+the npn13G2 input and the wiring. INN returns to VCM through the 50 ohm of
+its own source.
 
 5 Kit anchors
 =============

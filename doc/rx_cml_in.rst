@@ -128,8 +128,9 @@ transition and 6 fF load (lib/ciopadslice_tt.lib and
 lib/ciopadslice_ss.lib, written by char/characterise.tcl on the netlist
 that ``signoff extract`` writes), which signoff's arcs check
 re-simulates. The rows also hold at tt at -40 C
-and 125 C, which the same run measured. The maximum rate is not measured
-yet and stays on the pending list.
+and 125 C, which the same run measured. The maximum rate, 32 Gb/s at tt
+and 25 Gb/s at ss with cml2cmos as the load, is given in the receiver
+table (doc/receiver.rst) from the bench rate.
 
 5 Standing power
 ================

@@ -117,20 +117,17 @@ proc c2c::middle {box} {
 # from the same left-half coordinates.
 proc c2c::mirror {side x1 x2} {
     variable width
-    if {$side eq "left"} {
-        return [list $x1 $x2]
-    }
-    return [list [expr {$width - $x2}] [expr {$width - $x1}]]
+    return [draw::half $width $side $x1 $x2]
 }
 
-proc c2c::rect {side type x1 y1 x2 y2} {
-    lassign [mirror $side $x1 $x2] x1 x2
-    draw::rect $type $x1 $y1 $x2 $y2
+proc c2c::rect {side args} {
+    variable width
+    draw::half_rect $width $side {*}$args
 }
 
-proc c2c::via {side level x1 y1 x2 y2} {
-    lassign [mirror $side $x1 $x2] x1 x2
-    draw::via $level $x1 $y1 $x2 $y2
+proc c2c::via {side args} {
+    variable width
+    draw::half_via $width $side {*}$args
 }
 
 proc c2c::flip {side box} {

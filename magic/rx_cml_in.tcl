@@ -84,20 +84,17 @@ proc cml::track {x} {
 # both halves are drawn from the same left-half coordinates.
 proc cml::mirror {side x1 x2} {
     variable width
-    if {$side eq "left"} {
-        return [list $x1 $x2]
-    }
-    return [list [expr {$width - $x2}] [expr {$width - $x1}]]
+    return [draw::half $width $side $x1 $x2]
 }
 
-proc cml::rect {side type x1 y1 x2 y2} {
-    lassign [mirror $side $x1 $x2] x1 x2
-    draw::rect $type $x1 $y1 $x2 $y2
+proc cml::rect {side args} {
+    variable width
+    draw::half_rect $width $side {*}$args
 }
 
-proc cml::via {side level x1 y1 x2 y2} {
-    lassign [mirror $side $x1 $x2] x1 x2
-    draw::via $level $x1 $y1 $x2 $y2
+proc cml::via {side args} {
+    variable width
+    draw::half_via $width $side {*}$args
 }
 
 proc cml::pin {side name index x1 y1 x2 y2} {

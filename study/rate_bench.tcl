@@ -92,25 +92,6 @@ proc note {text} {
     puts "* $text"
 }
 
-# Writes the deck NAME.sp, runs ngspice on one thread and returns its output.
-proc simulate {name text} {
-    global folder env
-    set deck [file join $folder $name.sp]
-    set handle [open $deck w]
-    puts $handle $text
-    close $handle
-    set env(OMP_NUM_THREADS) 1
-    set log [file join $folder $name.log]
-    set status [catch {exec ngspice -b $deck > $log 2>@1} message]
-    set output [ngspice::read_text $log]
-    set problems [ngspice::errors $output]
-    if {$status || [llength $problems]} {
-        set reason [expr {[llength $problems] ? [lindex $problems 0] : [string trim $message]}]
-        error "ngspice on $name.sp: $reason, see $log"
-    }
-    return $output
-}
-
 # Value printed as "NAME = NUMBER" by an echo line of the deck
 proc printed {output name} {
     if {![regexp -line "^\\s*$name\\s*=\\s*(\\S+)\\s*$" $output -> value]
@@ -229,7 +210,7 @@ set columns {d1 y1 d2 y2 d3 y3 pad3 d4}
 proc run_rate {rate} {
     global folder columns vdd vertical_share horizontal_ui lead
     set tag [string map {. p} $rate]
-    set output [simulate rate_$tag [deck $rate]]
+    set output [ngspice::run_deck $folder rate_$tag [deck $rate]]
     set wave [eye::read_wave [file join $folder wave_$rate.txt]]
     set time [dict get $wave time]
     if {[llength [dict get $wave columns]] != [llength $columns]} {

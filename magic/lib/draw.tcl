@@ -73,3 +73,29 @@ proc draw::pin {name layer index use x1 y1 x2 y2 {class inout}} {
     port use $use
     select clear
 }
+
+# ----------------------------------------------------------------------
+# Mirrored halves
+# ----------------------------------------------------------------------
+
+# A cell drawn as a left half and its mirror image about the middle of
+# WIDTH gives x1 and x2 in left-half coordinates; SIDE right mirrors them.
+proc draw::half {width side x1 x2} {
+    if {$side eq "left"} {
+        return [list $x1 $x2]
+    }
+    if {$side ne "right"} {
+        error "draw: side '$side' is neither left nor right"
+    }
+    return [list [expr {$width - $x2}] [expr {$width - $x1}]]
+}
+
+proc draw::half_rect {width side type x1 y1 x2 y2} {
+    lassign [half $width $side $x1 $x2] x1 x2
+    rect $type $x1 $y1 $x2 $y2
+}
+
+proc draw::half_via {width side level x1 y1 x2 y2} {
+    lassign [half $width $side $x1 $x2] x1 x2
+    via $level $x1 $y1 $x2 $y2
+}
