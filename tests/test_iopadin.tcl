@@ -22,8 +22,59 @@ proc case_text {name} {
     read_file [file join $::cases $name]
 }
 
+# Writes a 1010 waveform at 1 Gb/s in wrdata form: p2c from LOW to HIGH
+# with 50 ps edges, 0.05 ns steps to 13 ns, held at or below LEVEL from
+# START to END for each {START END LEVEL} of DIPS, or at STUCK.
+proc square_wave {path {high 1.2} {low 0.0} {dips {}} {stuck ""}} {
+    set lines [list " time              v(p2c)            "]
+    for {set index 0} {$index <= 260} {incr index} {
+        set time [expr {$index * 0.05e-9}]
+        set phase [expr {fmod($time, 2e-9)}]
+        if {$phase < 0.05e-9} {
+            set value [expr {$low + ($high - $low) * $phase / 0.05e-9}]
+        } elseif {$phase < 1e-9} {
+            set value $high
+        } elseif {$phase < 1.05e-9} {
+            set value [expr {$high - ($high - $low) * ($phase - 1e-9) / 0.05e-9}]
+        } else {
+            set value $low
+        }
+        foreach dip $dips {
+            lassign $dip from to level
+            if {$time >= $from && $time < $to} {
+                set value [expr {min($value, $level)}]
+            }
+        }
+        if {$stuck ne ""} {
+            set value $stuck
+        }
+        lappend lines [format " %.10e  %.10e " $time $value]
+    }
+    write_file $path "[join $lines \n]\n"
+}
+
+set waves [scratch iopadin/waves]
+square_wave [file join $waves wave_clean.txt]
+square_wave [file join $waves wave_high_short.txt] 1.2 0.0 {{4.9e-9 7.1e-9 1.0799}}
+square_wave [file join $waves wave_high_inside.txt] 1.2 0.0 {{4.9e-9 7.1e-9 1.0801}}
+square_wave [file join $waves wave_low_short.txt] 1.2 0.1201
+square_wave [file join $waves wave_stuck.txt] 1.2 0.0 {} 0.6
+square_wave [file join $waves wave_two_dips_deep_first.txt] 1.2 0.0 {{2.9e-9 5.1e-9 1.0} {8.9e-9 11.1e-9 1.1}}
+square_wave [file join $waves wave_two_dips_deep_last.txt] 1.2 0.0 {{2.9e-9 5.1e-9 1.1} {8.9e-9 11.1e-9 1.0}}
+
+# The clean waveform with line 51 replaced, or cut after line 81
+set clean [split [string trimright [read_file [file join $waves wave_clean.txt]] \n] \n]
+foreach {name replacement} {
+    garbled   " 2.4500000000e-09  1.2.0000000e+00 "
+    columns   " 2.4500000000e-09 "
+    backwards " 1.0000000000e-09  1.2000000000e+00 "
+} {
+    write_file [file join $waves wave_$name.txt] "[join [lreplace $clean 50 50 $replacement] \n]\n"
+}
+write_file [file join $waves wave_short.txt] "[join [lrange $clean 0 80] \n]\n"
+
 proc wave {name} {
-    iopadin::waveform [file join $::cases wave_$name.txt] 1
+    iopadin::waveform [file join $::waves wave_$name.txt] 1
 }
 
 # Windows of 2 ns from 1 ns on the written 1010 waveforms at 1 Gb/s,
@@ -85,7 +136,7 @@ expect_fail iopadin_wave_backwards {
 } {wave_backwards\.txt:51: time goes back}
 
 expect_fail iopadin_wave_missing {
-    iopadin::waveform [file join $cases wave_absent.txt] 1
+    iopadin::waveform [file join $waves wave_absent.txt] 1
 } {no waveform .*wave_absent\.txt}
 
 expect_fail iopadin_wave_short {
