@@ -49,6 +49,13 @@ x13 LP LN Y5 VCM VBN VDD5 0 cml2cmos
 c5 Y5 0 20f
 vdd5 VDD5 0 {vdd}
 
+* 1010 at 1 Gb/s at the Liberty levels, 20 ps edges, for the energy
+vep EP 0 pulse({vdd - 0.2} {vdd - 0.05} 1n 20p 20p 480p 1n)
+ven EN 0 pulse({vdd - 0.05} {vdd - 0.2} 1n 20p 20p 480p 1n)
+x14 EP EN Y6 VCM VBN VDD6 0 cml2cmos
+c6 Y6 0 20f
+vdd6 VDD6 0 {vdd}
+
 * one idle slice, as the rest of the row's load on VCM and VBN
 x10 INP4 INN4 VCM VBN VDD 0 rx_term
 x11 INP4 INN4 OUTP4 OUTN4 VCM VBN VDD 0 rx_cml_in
@@ -70,6 +77,14 @@ let pair_vds_v = min(v(x9.X) - v(x9.SA), v(x9.Z) - v(x9.SB))
 let tail_vds_v = min(v(x9.SA), v(x9.SB))
 echo "pair_vds_v = $&pair_vds_v"
 echo "tail_vds_v = $&tail_vds_v"
+let static6 = -i(vdd6)
+let vdd6 = v(VDD)
+set static6 = "$&static6"
+set vdd6 = "$&vdd6"
+tran 2p 9n
+meas tran charge integ i(vdd6) from=3n to=9n
+let energy_fj = 1e15 * (-charge - $static6 * 6e-9) * $vdd6 / 12
+echo "energy_fj = $&energy_fj"
 .endc
 
 .end

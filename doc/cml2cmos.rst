@@ -187,6 +187,18 @@ twice a 0.22 mA tail within about 30 %. The current barely moves with
 temperature, because the replica in bias_mirror holds VBN where
 rx_cml_in's tail keeps its current.
 
+The kit's sg13g2_buf_2 at the same corner and load is the yardstick of
+the CMOS end (bench kit_anchor, section 5 of the receiver table,
+doc/receiver.rst): it takes 87.2 ps into 20 fF at tt and 132.4 ps at ss
+from its Liberty, against 187.5 ps and 256.1 ps for cml2cmos, and 24.4 fJ
+and 19.6 fJ a transition against 46.0 fJ and 37.2 fJ. The energy of
+cml2cmos is the row c2c_energy of the bench cml2cmos: a 1010 pattern at
+1 Gb/s at the Liberty levels, the supply charge less the standing current
+over six periods, times VDD, over twelve transitions, which holds the
+load's C V^2 / 2 on average as the kit's figure does. The project's
+characteriser writes no internal power tables, so the Liberty holds no
+energy of its own.
+
 5 Duty cycle
 ============
 

@@ -148,7 +148,7 @@ The changes made for cml2cmos, the leakage rule, the maximum rate, the kit's cla
      - A signoff bench deck that includes the kit's IO netlist and names sg13g2_IOPadVdd stops with "no .subckt", because signoff takes sg13g2_* subcircuits from the standard cells only, so every clamp row on that bench fails with the anchor. The kit's clamp carries 0.29 A at 3 V, so at 1.33 A the diodes would set the printed voltage.
      - major
      - The kit's clamp runs in a command bench of its own with stretch rows only, and both clamps print the current at VDD - VSS = 3.0 V, the ramp current and the area.
-     - Not built yet (ciopadslice:cell:clamp_rc, pad:spec:clamp_*)
+     - For sg13g2_IOPadIn: the command bench iopadin of signoff/slice.toml (study/iopadin_bench.tcl), which writes and runs its own deck with the kit's IO netlist, stretch rows only; tests/test_iopadin.tcl. The clamp is not built yet (ciopadslice:cell:clamp_rc, pad:spec:clamp_*).
    * - U2
      - rx_cml_in's fixture draws 1.545 mA in all against a 0.82 mA tail at tt, so a Liberty leakage of the cell's own power is 1.9 times off signoff's figure, and the Liberty counted the bias cell once per slice and never for itself.
      - major

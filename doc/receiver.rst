@@ -237,4 +237,76 @@ its own source.
 5 Kit anchors
 =============
 
-@ANCHORS@
+The kit's own cells stand beside the table as anchors and never as pass
+marks, in the stretch rows of two command benches of
+signoff/slice.toml. kit_anchor (study/kit_anchor_bench.tcl, reading
+Liberty tables through study/kit_liberty.tcl) prints sg13g2_buf_2 from
+the kit's standard-cell Liberty beside cml2cmos from the project's, and
+sg13g2_IOPadIn from the kit's IO Liberty. iopadin (study/iopadin_bench.tcl)
+runs the kit's IO netlist of sg13g2_IOPadIn in a deck of its own,
+because a signoff deck that names an IO cell can't run: signoff takes
+sg13g2_* subcircuits from the standard cells only. The figures of
+``signoff sim signoff/slice.toml kit_anchor`` and ``... iopadin`` of this
+landing, which ``signoff run`` repeats, are listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss (125 C)
+   * - sg13g2_buf_2 delay A to X into 20 fF at 20 ps, slower edge (ps)
+     - 87.2
+     - 132.4
+   * - cml2cmos delay INP to Y into 20 fF at 20 ps, slower edge (ps)
+     - 187.5
+     - 256.1
+   * - sg13g2_buf_2 energy per transition into 20 fF (fJ)
+     - 24.4
+     - 19.6
+   * - cml2cmos energy per transition into 20 fF (fJ), bench cml2cmos at 25 C and 125 C
+     - 46.0
+     - 37.2
+   * - sg13g2_buf_2 / cml2cmos input capacitance (fF)
+     - 2.6 / 49.2
+     - 2.5 / 46.6
+   * - sg13g2_IOPadIn pad capacitance, IO Liberty (fF)
+     - 220.7
+     - 220.9
+   * - sg13g2_IOPadIn pad capacitance of its netlist at 1 MHz / 10 GHz, PAD at 0 V (fF)
+     - 121.0 / 11.8
+     - 128.3 / 11.2
+   * - sg13g2_IOPadIn pad to p2c, IO Liberty, 120 ps slew into 24 fF, slower edge (ps)
+     - 449.6
+     - 678.0
+   * - sg13g2_IOPadIn pad to p2c of its netlist, 20 ps edge into 20 fF, rise / fall (ps)
+     - 64.5 / 437.6
+     - 95.4 / 681.7
+   * - sg13g2_IOPadIn highest 1010 rate with p2c rail to rail, of 0.5, 1, 2, 5 Gb/s
+     - 2
+     - 1
+
+cml2cmos takes 2.1 times the delay of sg13g2_buf_2 at tt and 1.9 times
+at ss into the same 20 fF, and about twice its energy per transition,
+because its OTAs draw a standing 0.45 mA. Its input is a CML level that
+no kit cell accepts. The kit's input performance note states a target of
+100 MHz and 200 MHz as no problem in its slow room-temperature corner;
+the netlist run reaches a rail-to-rail p2c at 2 Gb/s at tt and 1 Gb/s at
+ss, against the chain's 8 and 5 Gb/s. The netlist's pad capacitance at
+1 MHz is 45 % below the IO Liberty's 220.7 fF at tt. Its diode junctions
+alone give 107.4 fF from the model cards, and 123.4 fF with the oxide of
+the two hv gates, so the run lies between those bounds; the Liberty may
+include pad metal that the netlist leaves out, which was not established.
+
+The kit's IO netlist does not run as it stands in a transient in
+ngspice 45. Its dantenna diodes carry both a transit time (tt = 7e-7)
+and a breakdown voltage, which together draw a steady current at a
+constant reverse bias, and the time step falls to femtoseconds (at ss and
+125 C a 100 ps edge stopped with "Timestep too small" at 1.25 ns after
+ten minutes). The iopadin bench therefore runs its transients on a copy
+in which dantenna uses copies of the two diode models with tt = 0, read
+from the kit at run time, and runs its DC and AC parts on the unchanged
+netlist and the copy both: the currents are equal and the capacitance
+differs by up to 1 %. The copy also ties the floating resistor body node
+sub! to 0 V.
