@@ -8,7 +8,7 @@ set tclsh   [info nameofexecutable]
 set bench   [file join $test::root study kit_anchor_bench.tcl]
 set folder  [scratch kit_anchor]
 set netlist [file join $folder cells.spice]
-write_file $netlist ".subckt rx_cml_in INP INN OUTP OUTN VCM VBN VDD VSS\n.ends rx_cml_in\n.subckt cml2cmos INP INN Y VCM VBN VDD VSS\n.ends cml2cmos\n"
+write_file $netlist ".subckt rx_cml_in INP INN OUTP OUTN VCM VBN VDD VSS\n.ends rx_cml_in\n.subckt cml2cmos INP INN Y VCM VBN VDD VSS\n.ends cml2cmos\n.subckt rx_absent INP INN Y VDD VSS\n.ends rx_absent\n"
 
 proc anchor {args} {
     run -env {SIGNOFF_VDD 1.20 SIGNOFF_TEMP 25} $::tclsh $::bench -corner tt -netlist $::netlist {*}$args
@@ -58,8 +58,9 @@ case kit_anchor_least_slew_said {
     expect_exit [anchor -energy none -slews 10,50] 0 {10 ps is below the least slew of sg13g2_buf_2, 18\.6 ps}
 }
 
+# rx_absent is in the netlist and in no Liberty file.
 case kit_anchor_cell_absent {
-    expect_exit [anchor -cell cml2cmos -pin Y -related INP] 1 {ciopadslice_tt\.lib has no cell cml2cmos$}
+    expect_exit [anchor -cell rx_absent -pin Y -related INP] 1 {ciopadslice_tt\.lib has no cell rx_absent$}
 }
 
 case kit_anchor_cell_not_in_netlist {
