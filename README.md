@@ -34,7 +34,7 @@ Two commands set up and run everything on a fresh machine. They are run from the
 | `make`      | Installs what is missing (`tools/install.sh`), then builds the SPICE, GDS and LEF views, the klayout-pex netlists, the Liberty of the slice cells and the routed block |
 | `make test` | Runs `make`, then side by side the tests, the kit's KLayout LVS, the layer check, the npn13G2 device check and `signoff run` on signoff/pad.toml and signoff/slice.toml, and then `make power` |
 
-Views are written to build/ and are never committed. Magic's resistance extraction fails on the diode cells, so `make pex` writes their netlists with resistance and capacitance by klayout-pex (tools/kpex.sh), and signoff signs off those netlists. The klayout-pex runs, the characterisation and the block run side by side, with a job count from the machine's cores (`JOBS`), and so do the parts of `make test` (tools/side_by_side.sh), each printed whole and in order. `make lib` writes the Liberty of the slice cells without logic from their LEF, adds the standing power of bias_mirror from an ngspice operating point and characterises rx_cml_in and cml2cmos in ngspice on the netlists that `signoff extract` writes (char/). `make power` compares the Liberty power of rx_cml_in and bias_mirror with the supply currents that the benches of the last slice sign-off printed, and fails when that report is missing. `make block` places and routes the block in OpenROAD and writes its GDS and picture. `make lef-commit` copies the built LEF abstracts, Liberty and generated Verilog into lef/, lib/ and verilog/. CI runs `.ci/run`, which calls the same targets under a one-hour limit and prints the pending list at the end.
+Views are written to build/ and are never committed. Magic's resistance extraction fails on the diode cells, so `make pex` writes their netlists with resistance and capacitance by klayout-pex (tools/kpex.sh), and signoff signs off those netlists. The klayout-pex runs, the characterisation and the block run side by side, with a job count from the machine's cores (`JOBS`), and so do the parts of `make test` (tools/side_by_side.sh), each printed whole and in order. `make lib` writes the Liberty of the slice cells without logic from their LEF, adds the standing power of bias_mirror from an ngspice operating point and characterises rx_cml_in and cml2cmos in ngspice on the netlists that `signoff extract` writes (char/). `make power` compares the Liberty power of rx_cml_in, cml2cmos and bias_mirror with the supply currents that the benches of the last slice sign-off printed, and fails when that report is missing. `make block` places and routes the block in OpenROAD and writes its GDS and picture. `make lef-commit` copies the built LEF abstracts, Liberty and generated Verilog into lef/, lib/ and verilog/. CI runs `.ci/run`, which calls the same targets under a one-hour limit and prints the pending list at the end.
 
 ## 3 Tools
 
@@ -68,7 +68,7 @@ The installer also makes `$HOME/.xschem`, because parallel xschem batch runs can
 
 A cell is signed off only when the last line printed by `signoff run` on its configuration (signoff/pad.toml for the pad-side cells, signoff/slice.toml for the slice cells and the routed block) is `SIGNOFF PASS`. A last line of `SIGNOFF OPEN` means that every remaining failure is on the pending list in signoff/pending. Any other ending is a failure.
 
-The BEOL capacitance study is the bench beol of signoff/pad.toml, with its AC comparison against the kit's ESD pair in the bench beol_ac, so it runs inside `signoff run` and nowhere else. On the study's landing it gave a PAD wiring capacitance of 414.1 fF for esd_dual_a and 149.0 fF for esd_dual_d (doc/beol_study.rst). The current-spreading study is the bench tlp in the same way (doc/current_spreading.rst). The maximum PRBS7 rate of rx_cml_in and of the chain through cml2cmos is the bench rate of signoff/slice.toml (study/rate_bench.tcl, read by study/eye.tcl), and the receiver table is doc/receiver.rst.
+The BEOL capacitance study is the bench beol of signoff/pad.toml, with its AC comparison against the kit's ESD pair in the bench beol_ac, so it runs inside `signoff run` and nowhere else. On the study's landing it gave a PAD wiring capacitance of 414.1 fF for esd_dual_a and 149.0 fF for esd_dual_d (doc/beol_study.rst). The current-spreading study is the bench tlp in the same way (doc/current_spreading.rst). The maximum PRBS7 rate of rx_cml_in and of the chain through cml2cmos is the bench rate of signoff/slice.toml (study/rate_bench.tcl, read by study/eye.tcl), and the receiver table is doc/receiver.rst, with the kit's sg13g2_buf_2 and sg13g2_IOPadIn beside it as anchors in the stretch rows of the benches kit_anchor and iopadin.
 
 ## 5 Repository Layout
 
