@@ -215,8 +215,8 @@ first inverters were then given 3.5 um PMOS devices, after a schematic
 sweep of that width with 3 to 5 fF added on the internal nodes, and the
 present figures are those of section 4.
 
-6 Verification
-==============
+6 Checks
+=========
 
 signoff's drc, abutment, lvs, pex, lef, original, logic, liberty, arcs,
 rebuilt and routed checks run on cml2cmos in ``signoff run
