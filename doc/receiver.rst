@@ -122,8 +122,13 @@ one bias_mirror and one rx_endcap: two PRBS7 chains (small and large), a
 1010 chain at the small amplitude for the duty cycle and the delay, and a
 step chain for the hand check. Each source edge takes 0.2 UI. The list
 is searched by bisection for both figures at once, and a run answers
-both wherever their intervals share a rate, so a corner takes four to
-six runs.
+both wherever their intervals share a rate. One extracted point was
+measured before the search was written: a deck of 147 bits at 16 Gb/s
+ran in 27 s on the schematic converter and the extracted cells. In the
+clean-clone CI run of this landing on 8 cores, each extracted run took
+27 to 49 s, and a point took five runs at ss and six at tt (tt at 25 C:
+16, 8, 10, 25, 32 and 40 Gb/s, 4.3 minutes), with the six points side
+by side.
 
 Each sample is sorted by the bit that was sent, after the latency that
 study/eye.tcl measures on the same waveform, with disagreements counted
