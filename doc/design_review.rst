@@ -168,7 +168,7 @@ The changes made for cml2cmos, the leakage rule, the maximum rate, the kit's cla
      - The rate rows, the clamp and window benches and the parts to come need more than the 25 minutes left of a 60-minute budget on 2 cores.
      - major
      - The budget is 60 minutes on the 8-core CI machine, with each landing under 45 minutes there and the 2-core time printed. The serial make steps run side by side: the four klayout-pex runs, the characterisation of both corners and the routed block in one parallel make (job count from the machine's cores), the two signoff configurations at the same time in ``make test``, and the capacitance bench once instead of once per corner.
-     - The CI log of each landing, which prints the time of every step and, from this change on, of every part of ``make test``. .ci/run on a clean clone with an empty HOME, before the change (4f6806b) and after it (cb58d7e), took the times in seconds listed here as install, make and make test. On the 8-core CI machine: 25, 695 and 884 s before (26.7 min), and 34, 418 and 840 s after (21.5 min). Limited to 2 cores (taskset -c 0,1): 24, 592 and 1207 s before (30.4 min, the CI log of the landing of rx_cml_in), and 32, 654 and 1317 s after (33.4 min). On 2 cores the side-by-side steps gain nothing, because the work is bound by the cores, and this change adds work (the npn13G2 device check, the power comparison, the tests of the shared procedures, and the AC comparison's Magic extraction at each corner). The longest path on 8 cores is now the pad sign-off (spec 461 s, faults 376 s), whose pulse bench runs its 56 pulses one after another at each corner, and in make its esd_dual_d klayout-pex run (256 to 405 s in these runs).
+     - The CI log of each landing, which prints the time of every step and, from this change on, of every part of ``make test``. .ci/run on a clean clone with an empty HOME, before the change (4f6806b) and after it (cb58d7e), took the times in seconds listed here as install, make and make test. On the 8-core CI machine: 25, 695 and 884 s before (26.7 min), and 34, 418 and 840 s after (21.5 min). Limited to 2 cores (taskset -c 0,1): 24, 592 and 1207 s before (30.4 min, the CI log of the landing of rx_cml_in), and 32, 654 and 1317 s after (33.4 min). On 2 cores the side-by-side steps gain nothing, because the work is bound by the cores, and this change adds work (the npn13G2 device check, the power comparison, the tests of the shared procedures, and the AC comparison's Magic extraction at each corner). The longest path on 8 cores is now the pad sign-off (spec 461 s, faults 376 s), whose pulse bench runs its 56 pulses one after another at each corner, and in make its esd_dual_d klayout-pex run (256 to 405 s in these runs). The cml2cmos landing adds the converter's characterisation at both corners, the rate bench (six points of five or six extracted runs each), the converter, input-node and kit-anchor benches and the fault c2c_inputs_swapped. .ci/run on a clean clone with an empty HOME at ba92081 took 21, 299 and 660 s on the 8-core CI machine (16.3 min; slice sign-off 303 s, pad sign-off 659 s), and 22, 711 and 1619 s limited to 2 cores (39.2 min; slice sign-off 1304 s, pad sign-off 1618 s). The 2-core time is the closer to the 45-minute landing limit, and the longest path there is still the pad sign-off.
 
 3 Review of the extraction change
 =================================
