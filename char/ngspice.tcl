@@ -323,7 +323,7 @@ proc ngspice::run_deck {folder name text} {
     set problems [errors $output]
     if {$status || [llength $problems]} {
         set reason [expr {[llength $problems] ? [lindex $problems 0] : [string trim $message]}]
-        error "ngspice on $name.sp: $reason, see $log"
+        error "ngspice failed on $name.sp: $reason, see $log"
     }
     return $output
 }

@@ -99,24 +99,15 @@ proc write_text {path text} {
 # Writes NAME.sp, runs ngspice on one thread in the run folder and
 # returns the values of NAMES from its log.
 proc simulate {name text names} {
-    global folder env
-    set deck [file join $folder $name.sp]
-    set log [file join $folder $name.log]
-    write_text $deck $text
-    set env(OMP_NUM_THREADS) 1
+    global folder
     set here [pwd]
     cd $folder
     try {
-        set code [catch {exec ngspice -b $deck > $log 2>@1} message]
+        set output [ngspice::run_deck $folder $name $text]
     } finally {
         cd $here
     }
-    set output [iopadin::read_file $log "ngspice log"]
-    if {$code} {
-        set errors [ngspice::errors $output]
-        set reason [expr {[llength $errors] ? [lindex $errors 0] : [lindex [split [string trim $message] \n] end]}]
-        error "ngspice failed on $name.sp: $reason, see $log"
-    }
+    set log [file join $folder $name.log]
     if {![regexp -line {^num_threads=1\s*$} $output]} {
         error "ngspice did not confirm num_threads=1 on $name.sp, see $log"
     }

@@ -291,15 +291,23 @@ proc kit_liberty::index_values {body name where path} {
     }
     set values {}
     foreach argument [lindex [dict get $body complex $name] 0] {
-        foreach word [split $argument ", \t"] {
-            if {$word eq ""} {
-                continue
-            }
-            if {![string is double -strict $word]} {
-                fail "$path: $where: '$word' in $name is not a number"
-            }
-            lappend values [expr {double($word)}]
+        lappend values {*}[numbers $argument "$path: $where" $name]
+    }
+    return $values
+}
+
+# Numbers of one quoted argument ("0.1, 0.2"); a word that is no number
+# fails with PLACE and WHAT in the message.
+proc kit_liberty::numbers {argument place what} {
+    set values {}
+    foreach word [split $argument ", \t"] {
+        if {$word eq ""} {
+            continue
         }
+        if {![string is double -strict $word]} {
+            fail "$place: '$word' in $what is not a number"
+        }
+        lappend values [expr {double($word)}]
     }
     return $values
 }
@@ -410,16 +418,7 @@ proc kit_liberty::table {library group where} {
     set number 0
     foreach argument [lindex [dict get $body complex values] 0] {
         incr number
-        set row {}
-        foreach word [split $argument ", \t"] {
-            if {$word eq ""} {
-                continue
-            }
-            if {![string is double -strict $word]} {
-                fail "$path: $where: '$word' in row $number is not a number"
-            }
-            lappend row [expr {double($word)}]
-        }
+        set row [numbers $argument "$path: $where" "row $number"]
         if {[llength $row] != [llength $index(2)]} {
             fail "$path: $where: row $number has [llength $row] values, index_2 has [llength $index(2)]"
         }
