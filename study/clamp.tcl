@@ -2,6 +2,8 @@
 # clamp.tcl  HBM and power-up sources of the rail clamp benches
 # ----------------------------------------------------------------------
 
+source [file join [file dirname [file normalize [info script]]] tlp.tcl]
+
 namespace eval clamp {
     # HBM network: 100 pF charged to the level, 1.5 kohm, and a series
     # inductance that gives a 10 to 90 % rise of about 3.7 ns into a short
@@ -70,4 +72,22 @@ proc clamp::ramp_lines {vdd node end {tag ramp}} {
         fail "ramp end '$end' is not after the ramp of $ramp_s s"
     }
     return [list [format "V%s %s 0 pwl(0 0 %g %g %g %g)" $tag $node $ramp_s $vdd $end $vdd]]
+}
+
+# ----------------------------------------------------------------------
+# Pad-side path
+# ----------------------------------------------------------------------
+
+# Deck lines of the dual diode CELL from the extracted NETLIST at the top
+# level, on the deck's nodes PAD, VDD and VSS, with every diode segment
+# rewritten to the kit's forward-characterised ESD model as the
+# current-spreading study does.
+proc clamp::diode_lines {netlist {cell esd_dual_d}} {
+    set subckt [tlp::read_subckt $netlist $cell]
+    set ports [lsort [dict get $subckt ports]]
+    if {$ports ne {PAD VDD VSS}} {
+        fail "$cell has ports $ports, not PAD, VDD and VSS"
+    }
+    set lines [dict get $subckt lines]
+    return [tlp::flat_lines $lines [tlp::segments $lines] esd]
 }
