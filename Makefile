@@ -16,14 +16,16 @@ JOBS         ?= $(shell nproc 2>/dev/null || echo 2)
 CHAR_WORKERS := $(shell echo $$(( $(JOBS) / 2 > 1 ? $(JOBS) / 2 : 1 )))
 
 PAD_CELLS  := esd_dual_a esd_dual_b esd_dual_c esd_dual_d
+CLAMP_CELLS := clamp_rc
 FILLERS    := rx_fill_1 rx_fill_2 rx_fill_4 rx_fill_8
 SLICE_CELLS := rx_term rx_endcap rx_cml_in cml2cmos bias_mirror $(FILLERS)
 NPN_CELLS  := rx_cml_in bias_mirror
 LOGIC_CELLS := rx_cml_in cml2cmos
 PLAIN_CELLS := $(filter-out $(LOGIC_CELLS),$(SLICE_CELLS))
-CELLS      := $(PAD_CELLS) $(SLICE_CELLS)
+CELLS      := $(PAD_CELLS) $(CLAMP_CELLS) $(SLICE_CELLS)
 
 PAD_LIB    := magic/lib/draw.tcl magic/lib/esd_dual.tcl
+CLAMP_LIB  := magic/lib/draw.tcl magic/lib/marker.tcl magic/lib/polyres.tcl magic/lib/mos.tcl
 SLICE_LIB  := magic/lib/draw.tcl magic/lib/slice.tcl magic/lib/marker.tcl \
               magic/lib/polyres.tcl magic/lib/mos.tcl
 
@@ -74,6 +76,9 @@ $(PAD_CELLS:%=build/gds/%.gds): build/gds/%.gds: magic/%.tcl $(PAD_LIB) tools/ma
 	bash tools/magic.sh gds $< $*
 
 $(SLICE_CELLS:%=build/gds/%.gds): build/gds/%.gds: magic/%.tcl $(SLICE_LIB) tools/magic.sh $(MAGICRC)
+	bash tools/magic.sh gds $< $*
+
+$(CLAMP_CELLS:%=build/gds/%.gds): build/gds/%.gds: magic/%.tcl $(CLAMP_LIB) tools/magic.sh $(MAGICRC)
 	bash tools/magic.sh gds $< $*
 
 build/gds/cml2cmos.gds: magic/lib/logic.tcl
@@ -185,9 +190,10 @@ klvs: $(SPICE) $(GDS)
 	tclsh tools/klvs.tcl $(filter-out $(FILLERS),$(CELLS))
 
 # The dual-diode styles share their FEOL and differ only in metal, and
-# each keeps its layers inside its boundary.
+# each pad-side cell keeps its layers inside its boundary.
 layers: $(GDS)
 	tclsh tools/layers.tcl -inside prBoundary.boundary -equal "Activ pSD nSD NWell" $(PAD_CELLS)
+	tclsh tools/layers.tcl -inside prBoundary.boundary $(CLAMP_CELLS)
 	tclsh tools/layers.tcl $(SLICE_CELLS)
 
 # Both extractors see only the emitter size, so every placed npn13G2 is

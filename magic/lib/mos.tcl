@@ -339,3 +339,223 @@ proc mos::row {kind x y args} {
     return [dict create active [list $x $y $x2 $y2] gates $gates strips $strips \
         cuts $cuts bars $bars ties $tie_boxes]
 }
+
+# ----------------------------------------------------------------------
+# Finger array
+# ----------------------------------------------------------------------
+
+namespace eval mos {
+    # Options of mos::array. Rows, fingers, length and width have no
+    # default; the row options pass to mos::row.
+    variable array_defaults {
+        strip     0.46
+        gate_gap  0.24
+        gate_cut  0.16
+        ties      {}
+        tie_width 0.40
+        tie_gap   0.21
+        metal     3
+        bands     2
+        band_gap  0.40
+        row_gap   1.00
+    }
+    variable array_required {rows fingers length width}
+    variable row_keys {fingers length width strip gate_gap gate_cut ties tie_width tie_gap}
+
+    # Via cut with its metal cover, the wide-metal space of Metal2 to
+    # Metal5 (Mn.e), and poly space (Gat.b)
+    variable via_room     0.30
+    variable band_space   0.24
+    variable poly_space   0.18
+}
+
+proc mos::whole {options key least most} {
+    set value [dict get $options $key]
+    if {![string is integer -strict $value] || $value < $least || $value > $most} {
+        if {$most >= 1000000} {
+            error "mos: $key is '$value', not a whole number of at least $least"
+        }
+        error "mos: $key is '$value', not a whole number from $least to $most"
+    }
+}
+
+# Height of the strip Metal1 of an array row, which mos::row pulls back
+# from the gate bar, and of one band over it
+proc mos::strip_height {options} {
+    variable metal_inset
+    variable metal_space
+    variable bar_cover
+    dict with options {}
+    set pull [expr {max($metal_inset, $metal_space + $bar_cover - $gate_gap)}]
+    return [expr {$width - $metal_inset - $pull}]
+}
+
+proc mos::band_height {span bands band_gap} {
+    return [expr {($span - ($bands - 1) * $band_gap) / double($bands)}]
+}
+
+# Returns the options of an array with defaults filled in, or an error
+# naming the first key that is missing, unknown or out of range.
+proc mos::array_check {options} {
+    variable array_defaults
+    variable array_required
+    variable row_keys
+    variable via_room
+    variable band_space
+    variable poly_space
+    variable poly_end
+    variable wide_space
+
+    if {[llength $options] % 2} {
+        error "mos: options '$options' are not key value pairs"
+    }
+    foreach key [dict keys $options] {
+        if {$key ni $array_required && ![dict exists $array_defaults $key]} {
+            error "mos: unknown array option $key"
+        }
+    }
+    foreach key $array_required {
+        if {![dict exists $options $key]} {
+            error "mos: array option $key is missing"
+        }
+    }
+    set options [dict merge $array_defaults $options]
+
+    # row options, checked as mos::row would
+    set row {}
+    foreach key $row_keys {
+        dict set row $key [dict get $options $key]
+    }
+    check $row
+
+    whole $options rows  1 1000000
+    whole $options metal 2 5
+    whole $options bands 2 1000000
+    number $options band_gap $band_space
+    number $options row_gap  [expr {2 * $poly_end + $poly_space}]
+
+    set height [band_height [strip_height $options] [dict get $options bands] [dict get $options band_gap]]
+    if {$height < $via_room - 1e-9} {
+        error [format "mos: %d bands leave %.3f um each in a %s um finger, less than %.2f" \
+            [dict get $options bands] $height [dict get $options width] $via_room]
+    }
+
+    # Tie Metal1 is pulled back from the outer strips, and it carries the
+    # via stack to the source bands.
+    if {[llength [dict get $options ties]] > 0} {
+        set tie_metal [expr {[dict get $options tie_width]
+            - max(0.0, $wide_space - [dict get $options tie_gap])}]
+        if {$tie_metal < $via_room - 1e-9} {
+            error [format "mos: tie_width %s leaves %.3f um of tie Metal1, less than %.2f for a via" \
+                [dict get $options tie_width] $tie_metal $via_room]
+        }
+    }
+    return $options
+}
+
+# Draws ROWS rows of the same finger row, lower left corner of the
+# first active area at X Y. Rows go in pairs that face each other and
+# share one gate contact row and bar (the even row has its gate above,
+# the odd one below), and the pairs stand ROW_GAP apart. Each source
+# and drain strip rises on its own column up to Metal(METAL-1), and
+# horizontal bands on Metal(METAL) cross every row, BANDS to a row,
+# source and drain in turn from the bottom. A band takes a via from the
+# columns of its own kind only. Tie columns (TIES, as in mos::row) rise
+# the same way and join the source bands. Options, as key value pairs:
+#   rows fingers length width   row count and the mos::row sizes
+#   strip gate_gap gate_cut     as in mos::row
+#   ties tie_width tie_gap      as in mos::row
+#   metal                       band level, Metal2 to Metal5
+#   bands band_gap              bands to a row and the space between them
+#   row_gap                     active space between pairs
+# Returns a dict: rows (the mos::row dicts), sources and drains (band
+# boxes on Metal(METAL)), bars (one gate bar box per contact row), box
+# (active areas and ties together) and metal.
+proc mos::array {kind x y args} {
+    variable kinds
+    variable row_keys
+    variable metal_cover
+
+    if {![dict exists $kinds $kind]} {
+        error "mos: kind '$kind' is not n or p"
+    }
+    set options [array_check $args]
+    dict with options {}
+
+    set row_options {}
+    foreach key $row_keys {
+        dict set row_options $key [dict get $options $key]
+    }
+    set pair_step [expr {$width + 2 * $gate_gap + $gate_cut}]
+
+    set drawn {}
+    set sources {}
+    set drains {}
+    set bars {}
+    set box {}
+    for {set index 0} {$index < $rows} {incr index} {
+        set pair [expr {$index / 2}]
+        set row_y [expr {$y + $pair * ($width + $pair_step + $row_gap) + ($index % 2) * $pair_step}]
+        set side [expr {$index % 2 ? "below" : "above"}]
+        set row [row $kind $x $row_y {*}$row_options gate $side]
+        lappend drawn $row
+        if {$index % 2 == 0} {
+            lappend bars [dict get $row bars above]
+        }
+
+        # strip and tie columns up to the level under the bands
+        set strips [dict get $row strips]
+        set columns {}
+        foreach strip $strips cut [dict get $row cuts] {
+            lassign $strip - y1 - y2
+            lassign $cut x1 - x2
+            lappend columns [list [expr {$x1 - $metal_cover}] $y1 [expr {$x2 + $metal_cover}] $y2]
+        }
+        set tie_columns [dict values [dict get $row ties]]
+        foreach column [concat $columns $tie_columns] {
+            for {set level 2} {$level < $metal} {incr level} {
+                draw::rect [draw::metal $level] {*}$column
+                draw::via [expr {$level - 1}] {*}$column
+            }
+        }
+
+        # bands across the row
+        lassign [lindex $strips 0] band_x1 band_y1 - band_y2
+        set band_x2 [lindex $strips end 2]
+        set band_h [band_height [expr {$band_y2 - $band_y1}] $bands $band_gap]
+        foreach column $tie_columns {
+            set band_x1 [expr {min($band_x1, [lindex $column 0])}]
+            set band_x2 [expr {max($band_x2, [lindex $column 2])}]
+        }
+        for {set band 0} {$band < $bands} {incr band} {
+            set by1 [expr {$band_y1 + $band * ($band_h + $band_gap)}]
+            set band_box [list $band_x1 $by1 $band_x2 [expr {$by1 + $band_h}]]
+            draw::rect [draw::metal $metal] {*}$band_box
+            if {$band % 2 == 0} {
+                lappend sources $band_box
+                set joined [concat [sources $columns] $tie_columns]
+            } else {
+                lappend drains $band_box
+                set joined [drains $columns]
+            }
+            foreach column $joined {
+                draw::via [expr {$metal - 1}] {*}[draw::overlap $column $band_box]
+            }
+        }
+
+        # outline of active areas and ties
+        lassign [dict get $row active] ax1 ay1 ax2 ay2
+        foreach column $tie_columns {
+            set ax1 [expr {min($ax1, [lindex $column 0])}]
+            set ax2 [expr {max($ax2, [lindex $column 2])}]
+        }
+        if {$box eq {}} {
+            set box [list $ax1 $ay1 $ax2 $ay2]
+        } else {
+            lassign $box bx1 by1 bx2 by2
+            set box [list [expr {min($bx1, $ax1)}] [expr {min($by1, $ay1)}] \
+                [expr {max($bx2, $ax2)}] [expr {max($by2, $ay2)}]]
+        }
+    }
+    return [dict create rows $drawn sources $sources drains $drains bars $bars box $box metal $metal]
+}
