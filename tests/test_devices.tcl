@@ -258,6 +258,134 @@ case mos_ties {
 }
 
 # ----------------------------------------------------------------------
+# MOS arrays
+# ----------------------------------------------------------------------
+
+proc array_options {args} {
+    return [mos::array_check [list rows 2 fingers 4 length 0.13 width 2.0 {*}$args]]
+}
+
+case mos_array_defaults {
+    set options [array_options]
+    assert {[dict get $options metal] == 3 && [dict get $options bands] == 2}
+    assert {[dict get $options ties] eq "" && [dict get $options strip] == 0.46}
+}
+expect_fail mos_array_missing_rows {
+    mos::array_check {fingers 4 length 0.13 width 2.0}
+} {array option rows is missing}
+expect_fail mos_array_unknown_option {
+    array_options gate below
+} {unknown array option gate}
+expect_fail mos_array_odd_options {
+    mos::array_check {rows 2 fingers}
+} {not key value pairs}
+expect_fail mos_array_zero_rows {
+    array_options rows 0
+} {rows is '0', not a whole number of at least 1}
+expect_fail mos_array_fraction_rows {
+    array_options rows 1.5
+} {rows is '1.5'}
+expect_fail mos_array_row_option {
+    array_options length 0.125
+} {length is 0.125, less than 0.13}
+case mos_array_metal_at_limits {
+    array_options metal 2
+    array_options metal 5
+}
+expect_fail mos_array_metal_under_limit {
+    array_options metal 1
+} {metal is '1', not a whole number from 2 to 5}
+expect_fail mos_array_metal_over_limit {
+    array_options metal 6
+} {metal is '6', not a whole number from 2 to 5}
+expect_fail mos_array_garbled_metal {
+    array_options metal Metal3
+} {metal is 'Metal3'}
+expect_fail mos_array_one_band {
+    array_options bands 1
+} {bands is '1', not a whole number of at least 2}
+case mos_array_band_gap_at_limit {
+    array_options band_gap 0.24
+}
+expect_fail mos_array_band_gap_past_limit {
+    array_options band_gap 0.235
+} {band_gap is 0.235, less than 0.24}
+case mos_array_row_gap_at_limit {
+    array_options row_gap 0.54
+}
+expect_fail mos_array_row_gap_past_limit {
+    array_options row_gap 0.535
+} {row_gap is 0.535, less than 0.54}
+
+# Two bands and their gap fill the strip Metal1 of a 1.04 um finger
+# with 0.30 um bands.
+case mos_array_band_height_at_limit {
+    array_options width 1.04
+}
+expect_fail mos_array_band_height_past_limit {
+    array_options width 1.03
+} {2 bands leave 0.295 um each in a 1.03 um finger, less than 0.30}
+case mos_array_tie_width_at_limit {
+    array_options ties left tie_width 0.31
+}
+expect_fail mos_array_tie_width_past_limit {
+    array_options ties left tie_width 0.305
+} {tie_width 0.305 leaves 0.295 um of tie Metal1}
+expect_fail mos_array_kind {
+    mos::array q 0 0 rows 2 fingers 4 length 0.13 width 2.0
+} {kind 'q' is not n or p}
+
+# Three rows: a facing pair with one contact row, and a third row alone.
+# Each row takes via1 on its three strips and its tie, via2 from the
+# two sources and the tie to the source band, and from the drain to the
+# drain band.
+case mos_array_geometry {
+    set shapes [drawn {
+        set result [mos::array n 0 0 rows 3 fingers 2 length 0.13 width 2.0 ties left]
+    }]
+    set rows [dict get $result rows]
+    assert {[llength $rows] == 3}
+    assert {[llength [dict get $result bars]] == 2} "[llength [dict get $result bars]] bars, expected 2"
+    assert {[dict get [lindex $rows 0] bars above] eq [dict get [lindex $rows 1] bars below]} \
+        "the pair does not share its gate bar"
+    assert {[llength [dict get $result sources]] == 3 && [llength [dict get $result drains]] == 3}
+    assert {[llength [of_type $shapes via1]] == 12} "[llength [of_type $shapes via1]] via1 areas"
+    assert {[llength [of_type $shapes via2]] == 12} "[llength [of_type $shapes via2]] via2 areas"
+    assert {[llength [of_type $shapes metal3]] == 6}
+
+    set drain_x [lindex [mos::drains [dict get [lindex $rows 0] strips]] 0 0]
+    lassign [lindex [dict get $result drains] 0] - dy1 - dy2
+    foreach via [of_type $shapes via2] {
+        lassign $via x1 y1 x2 y2
+        if {$y1 >= $dy1 - 1e-6 && $y2 <= $dy2 + 1e-6} {
+            assert {$x1 > $drain_x} "a via2 on the first drain band at x $x1 is off the drain"
+        }
+    }
+
+    # pairs stand row_gap apart, active to active
+    set low  [lindex [dict get [lindex $rows 1] active] 3]
+    set high [lindex [dict get [lindex $rows 2] active] 1]
+    assert {[near [expr {$high - $low}] 1.00]} "row gap [expr {$high - $low}]"
+}
+
+# The outline takes the outer edge on each side, whichever side's tie
+# reaches further.
+case mos_array_box {
+    foreach ties {left right {left right}} {
+        drawn {
+            set result [mos::array n 5 1 rows 1 fingers 2 length 0.13 width 2.0 ties $ties]
+        }
+        lassign [dict get $result box] x1 y1 x2 y2
+        set row [lindex [dict get $result rows] 0]
+        lassign [dict get $row active] ax1 ay1 ax2 ay2
+        set left  [expr {"left" in $ties ? [lindex [dict get $row ties left] 0] : $ax1}]
+        set right [expr {"right" in $ties ? [lindex [dict get $row ties right] 2] : $ax2}]
+        assert {[near $x1 $left] && [near $x2 $right]} "ties $ties: box $x1 $x2, expected $left $right"
+        assert {[near $y1 $ay1] && [near $y2 $ay2]}
+    }
+}
+
+# ----------------------------------------------------------------------
 # Inverters
 # ----------------------------------------------------------------------
 
