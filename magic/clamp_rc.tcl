@@ -135,6 +135,12 @@ proc clamp::stack {box} {
     }
 }
 
+# Riser from the bottom of a device's pad or column to the trunk of NET
+proc clamp::connect {devices name part net} {
+    set box [dict get $devices $name $part]
+    riser [middle $box] [lindex $box 1] $net
+}
+
 proc clamp::middle {box} {
     lassign $box x1 - x2
     return [expr {($x1 + $x2) / 2.0}]
@@ -579,17 +585,19 @@ proc clamp::draw {cell} {
     set cap_y [lindex [trunk [lindex $trunks end]] 1]
     set cap_top [capacitors $inner $cap_y]
 
-    # Logic wiring. I3's input is the on-timer node TIM.
-    riser [middle [dict get $devices I1 input]] [lindex [dict get $devices I1 input] 1] DET
-    riser [middle [dict get $devices I1 output]] [lindex [dict get $devices I1 output] 1] TRIG
-    riser [middle [dict get $devices I2 input]] [lindex [dict get $devices I2 input] 1] TRIG
-    riser [middle [dict get $devices I2 output]] [lindex [dict get $devices I2 output] 1] START
-    riser [middle [dict get $devices MS input]] [lindex [dict get $devices MS input] 1] START
-    riser [middle [dict get $devices MS output]] [lindex [dict get $devices MS output] 1] TIM
-    riser [middle [dict get $devices I3 input]] [lindex [dict get $devices I3 input] 1] TIM
-    riser [middle [dict get $devices I3 output]] [lindex [dict get $devices I3 output] 1] GB
-    riser [middle [dict get $devices I4 input]] [lindex [dict get $devices I4 input] 1] GB
+    # logic wiring
+    connect $devices I1 input DET
+    connect $devices I1 output TRIG
+    connect $devices I2 input TRIG
+    connect $devices I2 output START
+    connect $devices MS input START
+    connect $devices MS output TIM
+    connect $devices I3 output GB
+    connect $devices I4 input GB
     bar_riser [dict get $devices MCG bars above] [lindex $clamp::mcg 2] GB
+
+    # I3's input on the on-timer node
+    connect $devices I3 input TIM
 
     # I4's output down to the GATE route and along it to the spine
     lassign [dict get $devices I4 output] ox1 oy1 ox2
