@@ -46,7 +46,6 @@ namespace eval clamp {
     variable rail_space  0.30
     variable rail_height 0.60
     variable well_over   0.50
-    variable device_gap  1.20
     variable vdd_stack   {19.30 20.70}
 
     # inverters and MS: left edge, NMOS fingers and width, PMOS fingers and width
@@ -255,8 +254,6 @@ proc clamp::nmos {x} {
     variable gate_route
 
     set array [mos::array n $x $clamp_y {*}$clamp]
-    lassign [dict get $array box] - y1 ax2 y2
-    set bands [concat [dict get $array sources] [dict get $array drains]]
     set band_y1 [lindex [dict get $array sources] 0 1]
     set band_y2 [lindex [dict get $array drains] end 3]
     set left [lindex [dict get $array sources] 0 0]
@@ -271,7 +268,7 @@ proc clamp::nmos {x} {
             draw::via 3 {*}[draw::overlap $band $plate]
         }
     }
-    draw::via 4 {*}[draw::overlap [dict get $plates VSS] [list {*}[lindex $vss_bus 0] 0 [lindex $vss_bus 1] $band_y2]]
+    draw::via 4 $left $band_y1 [lindex $vss_bus 1] $band_y2
     draw::via 4 [lindex $vdd_bus 0] $band_y1 [lindex $vdd_bus 1] $band_y2
 
     # gate bar to the spine
@@ -385,6 +382,7 @@ proc clamp::logic {inner} {
     variable well_over
     variable n_top
     variable n_space
+    variable p_space
     variable vdd_stack
     variable mcg
     variable cap_length
@@ -399,7 +397,7 @@ proc clamp::logic {inner} {
     tap psd psc [expr {$ix1 + 0.30}] [expr {$ix2 - 0.30}] [expr {($ry1 + $ry2) / 2.0}]
 
     # The VDD rail sits above the tallest PMOS.
-    set p_bottom [expr {$n_top + $n_space + 0.32}]
+    set p_bottom [expr {$n_top + $n_space + $p_space}]
     set tallest 0
     dict for {name spec} $logic {
         lassign $spec - - - p_fingers p_width
@@ -508,6 +506,7 @@ proc clamp::capacitors {inner y} {
     variable rail_space
     variable rail_height
 
+    # C1's gate row and bar stand above Y
     set common [list length $cap_length width $cap_length strip $cap_strip]
     set gap [expr {0.24 + 0.16 + 0.05}]
     lassign $c1 x fingers riser_x
@@ -550,13 +549,8 @@ proc clamp::draw {cell} {
     variable ring
     variable trunks
     variable trunk_x
-    variable trunk_y
-    variable trunk_pitch
-    variable trunk_width
     variable gate_route
     variable spine
-    variable logic
-    variable res_y
 
     load $cell -silent
     select top cell
