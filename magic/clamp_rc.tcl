@@ -18,6 +18,12 @@ namespace eval clamp {
     variable vdd_top     {17.15 32.63}
     variable pin_strip   1.00
 
+    # TopVia1 in pieces of three cut rows. Magic's resistance extraction
+    # joins the two metals of one via area at a single point, and a
+    # single area would leave TopMetal1 out of the bus.
+    variable via_piece   3.54
+    variable via_pitch   3.64
+
     # Magic grows pSD 0.03 um past p+ Activ. The top edge keeps the ring's
     # pSD 0.31 um from the ring of esd_dual_d, which abuts there.
     variable edge        0.03
@@ -28,33 +34,39 @@ namespace eval clamp {
     variable tap_pitch   0.48
     variable contact     0.16
 
-    # clamp NMOS: two rows of 50 fingers, 10 um each
-    variable clamp_y     1.03
+    # Clamp NMOS: two facing rows of 32 fingers, 15.625 um each, gates
+    # along x, every strip stacked to Metal4 across the whole cell
     variable clamp {
-        rows 2 fingers 50 length 0.13 width 10.0 ties {left right}
-        metal 3 bands 4 band_gap 0.40
+        rows 2 fingers 32 length 0.13 width 15.625 strip 1.25
+        ties left tie_width 0.40 tie_gap 0.21 metal 4 join stacks along x
+        piece 2.00
     }
-    variable spine       {33.30 33.60}
-    variable gate_route  {22.10 22.40}
+    variable clamp_x     1.385
+    variable feed_gap    0.40
+    variable feed_height 0.30
+    variable feed_pad    0.40
+    variable tie_space   0.30
+    variable spine       {33.55 33.85}
+    variable gate_route  {1.10 1.40}
 
     # logic band: VSS tap rail, NMOS tops, shared gate row, PMOS bottoms
-    variable vss_rail    {22.70 23.30}
-    variable n_top       28.60
+    variable vss_rail    {1.70 2.30}
+    variable n_top       7.60
     variable n_space     0.34
     variable p_space     0.32
     variable gate_cut    0.16
     variable rail_space  0.30
     variable rail_height 0.60
     variable well_over   0.50
-    variable vdd_stack   {19.30 20.70}
+    variable vdd_stack   {17.50 18.90}
 
     # inverters and MS: left edge, NMOS fingers and width, PMOS fingers and width
     variable logic {
         I1 {4.00  1 1.0  1 2.0}
         I2 {6.25  1 2.0  1 4.0}
-        MS {8.50  0 0    2 8.0}
-        I3 {11.34 1 2.0  1 4.0}
-        I4 {13.59 4 20.0 8 40.0}
+        MS {8.50  0 0    8 32.0}
+        I3 {14.50 1 2.0  1 4.0}
+        I4 {16.37 4 20.0 8 40.0}
     }
     variable pad         0.40
     variable pad_gap     0.22
@@ -71,13 +83,13 @@ namespace eval clamp {
 
     # resistors along x, RD lowest, then RT1 to RT4
     variable res_x       2.00
-    variable res_y       36.20
+    variable res_y       15.20
     variable res_pitch   1.40
     variable res_width   0.50
     variable res_length  30.0
 
     # net trunks on Metal3, from the bottom, over the resistors
-    variable trunk_y     43.00
+    variable trunk_y     22.00
     variable trunk_pitch 0.80
     variable trunk_width 0.40
     variable trunk_x     {1.40 31.00}
@@ -219,6 +231,8 @@ proc clamp::buses {height} {
     variable vss_top
     variable vdd_top
     variable pin_strip
+    variable via_piece
+    variable via_pitch
 
     set buses [list VDD 1 power $vdd_bus $vdd_top VSS 2 ground $vss_bus $vss_top]
     set low  $pin_strip
@@ -228,7 +242,9 @@ proc clamp::buses {height} {
         lassign $top tx1 tx2
         draw::rect metal5 $x1 0 $x2 $height
         draw::rect metal6 $tx1 0 $tx2 $height
-        draw::via 5 $tx1 $low $tx2 $high
+        for {set y2 $high} {$y2 - $via_piece >= $low - 1e-9} {set y2 [expr {$y2 - $via_pitch}]} {
+            draw::via 5 $tx1 [expr {$y2 - $via_piece}] $tx2 $y2
+        }
         draw::pin $name metal6 $index $use $tx1 0 $tx2 $height
     }
     foreach {name index use bus top} $buses {
@@ -242,44 +258,49 @@ proc clamp::buses {height} {
 # Clamp NMOS
 # ----------------------------------------------------------------------
 
-# Source bands reach the VSS bus and drain bands the VDD bus through a
-# Metal4 plate under each bus. The shared gate bar runs right to a
-# Metal1 spine up to the GATE route.
-proc clamp::nmos {x} {
+# The array stands on the capacitors. Source stacks land on the VSS bus
+# and drain stacks on the VDD bus, each straight above its strip. The
+# shared gate bar runs down to a Metal2 feed under the array, which the
+# spine joins on the right. Returns the array.
+proc clamp::nmos {y} {
     variable clamp
-    variable clamp_y
+    variable clamp_x
     variable vss_bus
     variable vdd_bus
     variable spine
     variable gate_route
+    variable feed_gap
+    variable feed_height
+    variable feed_pad
+    variable tie_space
 
-    set array [mos::array n $x $clamp_y {*}$clamp]
-    set band_y1 [lindex [dict get $array sources] 0 1]
-    set band_y2 [lindex [dict get $array drains] end 3]
-    set left [lindex [dict get $array sources] 0 0]
-    set right [lindex [dict get $array sources] 0 2]
+    # feed under the array, and the array above it
+    set feed_y1 [expr {$y + $feed_gap}]
+    set feed_y2 [expr {$feed_y1 + $feed_height}]
+    set tie_height [expr {[dict get $clamp tie_width] + [dict get $clamp tie_gap]}]
+    set array_y [draw::snap [expr {$feed_y2 + $tie_space + $tie_height}]]
+    set array [mos::array n $clamp_x $array_y {*}$clamp]
 
-    set plates [list VSS [list $left $band_y1 [lindex $vss_bus 1] $band_y2] \
-        VDD [list [lindex $vdd_bus 0] $band_y1 $right $band_y2]]
-    foreach {net kind} {VSS sources VDD drains} {
-        set plate [dict get $plates $net]
-        draw::rect metal4 {*}$plate
-        foreach band [dict get $array $kind] {
-            draw::via 3 {*}[draw::overlap $band $plate]
+    lassign $vss_bus vss_x1 vss_x2
+    lassign $vdd_bus vdd_x1 vdd_x2
+    foreach {kind x1 x2} [list sources $vss_x1 $vss_x2 drains $vdd_x1 $vdd_x2] {
+        foreach stack [dict get $array $kind] {
+            draw::via_pieces 4 {*}[draw::overlap $stack [list $x1 0 $x2 1e6]] [dict get $clamp piece]
         }
     }
-    draw::via 4 $left $band_y1 [lindex $vss_bus 1] $band_y2
-    draw::via 4 [lindex $vdd_bus 0] $band_y1 [lindex $vdd_bus 1] $band_y2
 
-    # gate bar to the spine
+    # gate bar down to a pad on the feed, feed along to the spine, and
+    # the spine down to the GATE route
+    lassign [lindex [dict get $array bars] 0] bx1 by1 bx2
+    set middle [expr {($bx1 + $bx2) / 2.0}]
+    draw::rect metal1 $bx1 $feed_y1 $bx2 $by1
+    set pad [list [expr {$middle - $feed_pad / 2.0}] $feed_y1 [expr {$middle + $feed_pad / 2.0}] $feed_y2]
+    draw::rect metal1 {*}$pad
+    draw::via 1 {*}$pad
     lassign $spine sx1 sx2
-    lassign $gate_route gy1 gy2
-    foreach bar [dict get $array bars] {
-        lassign $bar bx1 by1 bx2 by2
-        draw::rect metal1 $bx2 $by1 $sx2 $by2
-        draw::rect metal1 $sx1 $by1 $sx2 $gy2
-    }
-    draw::via 1 $sx1 $gy1 $sx2 $gy2
+    lassign $gate_route gy1
+    draw::rect metal2 [lindex $pad 0] $feed_y1 $sx2 $feed_y2
+    draw::rect metal2 $sx1 $gy1 $sx2 $feed_y2
     return $array
 }
 
@@ -411,15 +432,18 @@ proc clamp::logic {inner} {
         dict set devices $name [inverter {*}$spec $vdd_y1]
     }
 
-    # VDD rail and ntap strip in the NWell, stacked to the VDD bus
+    # VDD rail and ntap strip over every PMOS in the NWell, stacked to
+    # the VDD bus above I4
     set first [lindex [dict get $logic I1] 0]
-    lassign $vdd_stack sx1 sx2
+    set last [lindex [dict get $devices I4 rows p active] 2]
     set rail_x1 [expr {$first - 0.30}]
-    draw::rect metal1 $rail_x1 $vdd_y1 $sx2 $vdd_y2
-    tap nsd nsc $rail_x1 $sx2 [expr {($vdd_y1 + $vdd_y2) / 2.0}]
+    set rail_x2 [expr {$last + 0.30}]
+    draw::rect metal1 $rail_x1 $vdd_y1 $rail_x2 $vdd_y2
+    tap nsd nsc $rail_x1 $rail_x2 [expr {($vdd_y1 + $vdd_y2) / 2.0}]
+    lassign $vdd_stack sx1 sx2
     stack [list $sx1 $vdd_y1 $sx2 $vdd_y2]
     set well [list [expr {$rail_x1 - $well_over}] [expr {$n_top + $n_space}] \
-        [expr {$sx2 + $well_over}] [expr {($vdd_y1 + $vdd_y2 + $tap) / 2.0 + $well_over}]]
+        [expr {$rail_x2 + $well_over}] [expr {($vdd_y1 + $vdd_y2 + $tap) / 2.0 + $well_over}]]
     draw::rect nwell {*}$well
 
     # MCG beside the logic, sources and drains down to the VSS rail
@@ -565,7 +589,6 @@ proc clamp::draw {cell} {
     set ix2 [expr {$width - $edge - $ring}]
     set inner [list $ix1 0 $ix2 0]
 
-    set array [nmos [expr {($width - [mos::span 50 0.13 0.46]) / 2.0}]]
     set band [logic $inner]
     set devices [dict get $band devices]
     set blocks [resistors $inner]
@@ -578,6 +601,7 @@ proc clamp::draw {cell} {
     }
     set cap_y [lindex [trunk [lindex $trunks end]] 1]
     set cap_top [capacitors $inner $cap_y]
+    set array [nmos $cap_top]
 
     # logic wiring
     connect $devices I1 input DET
@@ -600,7 +624,7 @@ proc clamp::draw {cell} {
     draw::rect metal2 $ox1 $gy1 [lindex $spine 1] $gy2
 
     # ring, buses and the abutment box
-    set height [draw::snap [expr {$cap_top + 0.30 + $ring + $top_edge}]]
+    set height [draw::snap [expr {[lindex [dict get $array box] 3] + $clamp::tie_space + $ring + $top_edge}]]
     set inner [ring $height]
     buses $height
 

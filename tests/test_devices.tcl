@@ -385,6 +385,139 @@ case mos_array_box {
     }
 }
 
+# Every strip takes a via on its column, so the column of an inner
+# strip (its contact and 0.05 um each side) must reach 0.30 um.
+case mos_array_strip_at_limit {
+    array_options strip 0.42
+}
+expect_fail mos_array_strip_past_limit {
+    array_options strip 0.415
+} {strip 0.415 leaves a 0.295 um column, less than 0.30}
+expect_fail mos_array_join {
+    array_options join plates
+} {join is 'plates', not bands or stacks}
+expect_fail mos_array_along {
+    array_options along z
+} {along is 'z', not x or y}
+case mos_array_piece_at_limits {
+    array_options piece 0
+    array_options piece 0.30
+}
+expect_fail mos_array_piece_past_limit {
+    array_options piece 0.295
+} {piece is '0.295', not 0 or a length of at least 0.30}
+expect_fail mos_array_garbled_piece {
+    array_options piece long
+} {piece is 'long'}
+expect_fail mos_array_stacks_bands {
+    array_options join stacks bands 4
+} {bands needs join bands, not stacks}
+expect_fail mos_array_stacks_band_gap {
+    array_options join stacks band_gap 0.5
+} {band_gap needs join bands, not stacks}
+
+# With stacks the whole strip Metal1 (the finger less 0.04 um) takes
+# the vias, and no band divides it.
+case mos_array_stacks_width_at_limit {
+    array_options join stacks width 0.34
+}
+expect_fail mos_array_stacks_width_past_limit {
+    array_options join stacks width 0.335
+} {a 0.335 um finger leaves 0.295 um of strip Metal1, less than 0.30}
+
+# Strip Metal1 of 0.13 um gates is 0.045 um narrower than the strip on
+# each gate side, so an outer strip over 1.045 um runs more than 1 um
+# along the bar and keeps the wide-metal space.
+case mos_bar_space_at_limit {
+    assert {[near [mos::bar_space 1.045 0.13 strip] 0.18]}
+    assert {[near [mos::bar_space 1.05 0.13 strip] 0.22]}
+    assert {[near [mos::bar_space 1.18 0.13 cut] 0.18]}
+    assert {[near [mos::bar_space 1.185 0.13 cut] 0.22]}
+}
+case mos_row_wide_strip_space {
+    drawn {
+        set result [mos::row n 0 0 fingers 2 length 0.13 width 2.0 strip 1.25]
+    }
+    set bar [dict get $result bars above]
+    foreach strip [dict get $result strips] {
+        set space [expr {[lindex $bar 1] - [lindex $strip 3]}]
+        assert {[near $space 0.22]} "strip Metal1 $space under the bar"
+    }
+}
+
+# A facing pair with stacks to Metal3: each strip's two columns join
+# on Metal2 and Metal3 across the shared bar, the ties join too, and
+# the vias stay on each row's own columns.
+case mos_array_stacks_geometry {
+    set shapes [drawn {
+        set result [mos::array n 0 0 rows 2 fingers 2 length 0.13 width 2.0 ties left \
+            metal 3 join stacks]
+    }]
+    assert {[llength [dict get $result sources]] == 3} "sources [dict get $result sources]"
+    assert {[llength [dict get $result drains]] == 1}
+    set rows [dict get $result rows]
+    set low  [lindex [dict get [lindex $rows 0] active] 1]
+    set high [lindex [dict get [lindex $rows 1] active] 3]
+    foreach stack [concat [dict get $result sources] [dict get $result drains]] {
+        lassign $stack - y1 - y2
+        assert {$y1 >= $low && $y2 <= $high && $y2 - $y1 > 4.0} "stack $stack does not span the pair"
+    }
+    assert {[llength [of_type $shapes via1]] == 8} "[llength [of_type $shapes via1]] via1 areas"
+    assert {[llength [of_type $shapes via2]] == 8} "[llength [of_type $shapes via2]] via2 areas"
+    assert {[llength [of_type $shapes metal3]] == 12}
+    set bar [lindex [dict get $result bars] 0]
+    foreach via [concat [of_type $shapes via1] [of_type $shapes via2]] {
+        assert {[draw::overlap $via $bar] eq {}} "a via at $via over the gate bar"
+    }
+}
+
+# Pieces: a 2.46 um column with 0.5 um pieces takes three, 0.2 um apart
+# and centred, and a piece longer than the column leaves one area.
+case mos_array_stacks_pieces {
+    set shapes [drawn {
+        mos::array n 0 0 rows 1 fingers 1 length 0.13 width 2.5 metal 2 join stacks piece 0.50
+    }]
+    set vias [lsort -real -index 1 [of_type $shapes via1]]
+    assert {[llength $vias] == 6} "[llength $vias] via1 areas"
+    lassign [lindex $vias 0] - a1 - a2
+    lassign [lindex $vias 2] - b1 - b2
+    assert {[near [expr {$b1 - $a2}] 0.30]} "piece gap [expr {$b1 - $a2}] inside the cover"
+    set shapes [drawn {
+        mos::array n 0 0 rows 1 fingers 1 length 0.13 width 2.5 metal 2 join stacks piece 3.0
+    }]
+    assert {[llength [of_type $shapes via1]] == 2}
+}
+
+# Along x paints the along-y array with x and y exchanged, and returns
+# its boxes exchanged the same way.
+case mos_array_along_x {
+    set options {rows 2 fingers 3 length 0.13 width 2.0 ties right metal 4 join stacks piece 0.5}
+    set plain [drawn {
+        set upright [mos::array n 1.0 3.0 {*}$options]
+    }]
+    set turned [drawn {
+        set across [mos::array n 3.0 1.0 {*}$options along x]
+    }]
+    set flipped [lmap shape $plain {list [lindex $shape 0] {*}[draw::flip [lrange $shape 1 end]]}]
+    assert {[lsort $flipped] eq [lsort $turned]} "along x is not the transposed array"
+    foreach key {sources drains bars} {
+        assert {[lmap box [dict get $upright $key] {draw::flip $box}] eq [dict get $across $key]} $key
+    }
+    assert {[draw::flip [dict get $upright box]] eq [dict get $across box]}
+    assert {[dict get [lindex [dict get $across rows] 0] ties right] eq \
+        [draw::flip [dict get [lindex [dict get $upright rows] 0] ties right]]}
+}
+
+# An error inside a transposed script leaves later drawing upright.
+case draw_transposed_error {
+    catch {draw::transposed {error planted}}
+    set shapes [drawn {draw::rect metal1 1 2 3 5}]
+    assert {$shapes eq {{metal1 1.000 2.000 3.000 5.000}}} "shapes $shapes"
+}
+expect_fail draw_transposed_passes_error {
+    draw::transposed {error planted}
+} {planted}
+
 # ----------------------------------------------------------------------
 # Inverters
 # ----------------------------------------------------------------------

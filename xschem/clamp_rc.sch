@@ -74,8 +74,8 @@ C {lab_pin.sym} 420 -20 0 1 {name=l19 lab=START}
 C {lab_pin.sym} 420 -50 0 1 {name=l20 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -50 0 0 {name=MS
 l=0.13u
-w=8u
-ng=2
+w=32u
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X

@@ -12,6 +12,9 @@ namespace eval draw {
     # Least via area that Magic cuts, and metal enclosure around it
     variable via_min   {0.20 0.20 0.20 0.20 0.62 1.90}
     variable via_cover {0.05 0.05 0.05 0.05 0.42 0.50}
+
+    # set while draw::transposed runs a script
+    variable swap 0
 }
 
 proc draw::snap {value} {
@@ -20,8 +23,12 @@ proc draw::snap {value} {
 }
 
 proc draw::rect {type x1 y1 x2 y2} {
+    variable swap
     if {$x2 <= $x1 || $y2 <= $y1} {
         error "empty $type rectangle ($x1 $y1 $x2 $y2)"
+    }
+    if {$swap} {
+        lassign [list $y1 $x1 $y2 $x2] x1 y1 x2 y2
     }
     box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
     paint $type
@@ -51,6 +58,29 @@ proc draw::via {level x1 y1 x2 y2} {
     rect [lindex $vias $index] $vx1 $vy1 $vx2 $vy2
 }
 
+# Via in pieces PIECE long along the longer side of a box, GAP apart
+# and centred, or one via area when PIECE is 0 or the box is shorter.
+proc draw::via_pieces {level x1 y1 x2 y2 piece {gap 0.20}} {
+    set along_x [expr {$x2 - $x1 > $y2 - $y1}]
+    set low  [expr {$along_x ? $x1 : $y1}]
+    set high [expr {$along_x ? $x2 : $y2}]
+    set count [expr {$piece > 0 ? int(floor(($high - $low + $gap) / ($piece + $gap) + 1e-9)) : 0}]
+    if {$count < 2} {
+        via $level $x1 $y1 $x2 $y2
+        return
+    }
+    set start [expr {($low + $high - $count * $piece - ($count - 1) * $gap) / 2.0}]
+    for {set index 0} {$index < $count} {incr index} {
+        set a [expr {$start + $index * ($piece + $gap)}]
+        set b [expr {$a + $piece}]
+        if {$along_x} {
+            via $level $a $y1 $b $y2
+        } else {
+            via $level $x1 $a $x2 $b
+        }
+    }
+}
+
 proc draw::overlap {a b} {
     lassign $a ax1 ay1 ax2 ay2
     lassign $b bx1 by1 bx2 by2
@@ -62,6 +92,25 @@ proc draw::overlap {a b} {
         return {}
     }
     return [list $x1 $y1 $x2 $y2]
+}
+
+# ----------------------------------------------------------------------
+# Transposed drawing
+# ----------------------------------------------------------------------
+
+# Runs SCRIPT in the caller's scope with x and y exchanged in every
+# rectangle it paints, so a generator that draws along x draws along y.
+proc draw::transposed {script} {
+    variable swap
+    set swap [expr {!$swap}]
+    set code [catch {uplevel 1 $script} result options]
+    set swap [expr {!$swap}]
+    return -options $options $result
+}
+
+proc draw::flip {box} {
+    lassign $box x1 y1 x2 y2
+    return [list $y1 $x1 $y2 $x2]
 }
 
 proc draw::pin {name layer index use x1 y1 x2 y2 {class inout}} {

@@ -20,10 +20,12 @@ namespace eval mos {
     variable metal_inset  0.02
     variable poly_end     0.18
 
-    # spaces: Metal1 (M1.b), wide Metal1 (M1.e), Activ (Act.b) and gate
-    # contact to Activ (Cnt.f)
+    # spaces: Metal1 (M1.b), wide Metal1 (M1.e) and the parallel run
+    # beyond which it applies, Activ (Act.b) and gate contact to Activ
+    # (Cnt.f)
     variable metal_space  0.18
     variable wide_space   0.22
+    variable wide_run     1.00
     variable active_space 0.21
     variable contact_gap  0.14
 
@@ -157,6 +159,22 @@ proc mos::head {gate_x1 gate_x2} {
     return [list [expr {$middle - $least / 2.0}] [expr {$middle + $least / 2.0}]]
 }
 
+# Space from strip Metal1 to a gate bar. Strip Metal1 wider than the
+# wide-metal run faces the bar along more than that run (M1.e).
+proc mos::bar_space {strip length metal} {
+    variable metal_space
+    variable wide_space
+    variable wide_run
+    variable cut_cover
+    variable cut_to_gate
+    if {$metal eq "strip"} {
+        set widest [expr {$strip - max(0.0, ($wide_space - $length) / 2.0)}]
+    } else {
+        set widest [expr {$strip - $cut_cover - $cut_to_gate}]
+    }
+    return [expr {$widest > $wide_run + 1e-9 ? $wide_space : $metal_space}]
+}
+
 # Drain strips, every odd one, or only those named NET when NAMES gives
 # a net for each drain from left to right
 proc mos::drains {strips {names {}} {net {}}} {
@@ -192,7 +210,7 @@ proc mos::sources {strips} {
 #   tie_width tie_gap     tie column width, and its gap to the active area
 #   contacts              with gate both, the row (above or below) of each
 #                         finger, so the two bars carry two gate nets
-# Strip Metal1 keeps the Metal1 space to a gate bar. The NWell of a p row
+# Strip Metal1 keeps mos::bar_space to a gate bar. The NWell of a p row
 # is the caller's. Returns a dict of boxes: active, gates, strips (Metal1,
 # sources even, drains odd), cuts, bars (by side) and ties (by side).
 proc mos::row {kind x y args} {
@@ -203,7 +221,6 @@ proc mos::row {kind x y args} {
     variable bar_cover
     variable metal_cover
     variable metal_inset
-    variable metal_space
     variable wide_space
     variable poly_end
 
@@ -273,13 +290,14 @@ proc mos::row {kind x y args} {
     }
 
     # strip Metal1 and contact ends, clear of the bars
+    set space [bar_space $strip $length $metal]
     set metal_y1 [expr {$y + $metal_inset}]
     set metal_y2 [expr {$y2 - $metal_inset}]
     if {[dict exists $bars below]} {
-        set metal_y1 [expr {max($metal_y1, [lindex [dict get $bars below] 3] + $metal_space)}]
+        set metal_y1 [expr {max($metal_y1, [lindex [dict get $bars below] 3] + $space)}]
     }
     if {[dict exists $bars above]} {
-        set metal_y2 [expr {min($metal_y2, [lindex [dict get $bars above] 1] - $metal_space)}]
+        set metal_y2 [expr {min($metal_y2, [lindex [dict get $bars above] 1] - $space)}]
     }
     set cut_y1 [expr {max($y + $cut_cover, $metal_y1 + $metal_cover)}]
     set cut_y2 [expr {min($y2 - $cut_cover, $metal_y2 - $metal_cover)}]
@@ -355,12 +373,16 @@ namespace eval mos {
         tie_width 0.40
         tie_gap   0.21
         metal     3
+        join      bands
+        along     y
+        piece     0
         bands     2
         band_gap  0.40
         row_gap   1.00
     }
     variable array_required {rows fingers length width}
     variable row_keys {fingers length width strip gate_gap gate_cut ties tie_width tie_gap}
+    variable band_keys {bands band_gap}
 
     # Via cut with its metal cover, the wide-metal space of Metal2 to
     # Metal5 (Mn.e), and poly space (Gat.b)
@@ -383,15 +405,23 @@ proc mos::whole {options key least most} {
 # from the gate bar, and of one band over it
 proc mos::strip_height {options} {
     variable metal_inset
-    variable metal_space
     variable bar_cover
     dict with options {}
-    set pull [expr {max($metal_inset, $metal_space + $bar_cover - $gate_gap)}]
+    set space [bar_space $strip $length strip]
+    set pull [expr {max($metal_inset, $space + $bar_cover - $gate_gap)}]
     return [expr {$width - $metal_inset - $pull}]
 }
 
 proc mos::band_height {span bands band_gap} {
     return [expr {($span - ($bands - 1) * $band_gap) / double($bands)}]
+}
+
+# Width of the column over an inner strip: its contact and the metal
+# cover on both sides
+proc mos::column_width {strip} {
+    variable cut_to_gate
+    variable metal_cover
+    return [expr {$strip - 2 * $cut_to_gate + 2 * $metal_cover}]
 }
 
 # Returns the options of an array with defaults filled in, or an error
@@ -400,6 +430,7 @@ proc mos::array_check {options} {
     variable array_defaults
     variable array_required
     variable row_keys
+    variable band_keys
     variable via_room
     variable band_space
     variable poly_space
@@ -419,6 +450,7 @@ proc mos::array_check {options} {
             error "mos: array option $key is missing"
         }
     }
+    set given $options
     set options [dict merge $array_defaults $options]
 
     # row options, checked as mos::row would
@@ -430,18 +462,52 @@ proc mos::array_check {options} {
 
     whole $options rows  1 1000000
     whole $options metal 2 5
-    whole $options bands 2 1000000
-    number $options band_gap $band_space
-    number $options row_gap  [expr {2 * $poly_end + $poly_space}]
+    number $options row_gap [expr {2 * $poly_end + $poly_space}]
+    set join [dict get $options join]
+    if {$join ni {bands stacks}} {
+        error "mos: join is '$join', not bands or stacks"
+    }
+    set along [dict get $options along]
+    if {$along ni {x y}} {
+        error "mos: along is '$along', not x or y"
+    }
 
-    set height [band_height [strip_height $options] [dict get $options bands] [dict get $options band_gap]]
-    if {$height < $via_room - 1e-9} {
-        error [format "mos: %d bands leave %.3f um each in a %s um finger, less than %.2f" \
-            [dict get $options bands] $height [dict get $options width] $via_room]
+    # Every strip takes a via on its column.
+    set strip [dict get $options strip]
+    set column [column_width $strip]
+    if {$column < $via_room - 1e-9} {
+        error [format "mos: strip %s leaves a %.3f um column, less than %.2f for a via" \
+            $strip $column $via_room]
+    }
+
+    set piece [dict get $options piece]
+    if {![string is double -strict $piece] || ($piece != 0 && $piece < $via_room - 1e-9)} {
+        error "mos: piece is '$piece', not 0 or a length of at least $via_room"
+    }
+
+    set height [strip_height $options]
+    if {$join eq "bands"} {
+        whole $options bands 2 1000000
+        number $options band_gap $band_space
+        set height [band_height $height [dict get $options bands] [dict get $options band_gap]]
+        if {$height < $via_room - 1e-9} {
+            error [format "mos: %d bands leave %.3f um each in a %s um finger, less than %.2f" \
+                [dict get $options bands] $height [dict get $options width] $via_room]
+        }
+    } else {
+        foreach key $band_keys {
+            if {[dict exists $given $key]} {
+                error "mos: $key needs join bands, not $join"
+            }
+        }
+        if {$height < $via_room - 1e-9} {
+            error [format "mos: a %s um finger leaves %.3f um of strip Metal1, less than %.2f for a via" \
+                [dict get $options width] $height $via_room]
+        }
     }
 
     # Tie Metal1 is pulled back from the outer strips, and it carries the
-    # via stack to the source bands.
+    # via stack to the sources.
     if {[llength [dict get $options ties]] > 0} {
         set tie_metal [expr {[dict get $options tie_width]
             - max(0.0, $wide_space - [dict get $options tie_gap])}]
@@ -457,29 +523,55 @@ proc mos::array_check {options} {
 # first active area at X Y. Rows go in pairs that face each other and
 # share one gate contact row and bar (the even row has its gate above,
 # the odd one below), and the pairs stand ROW_GAP apart. Each source
-# and drain strip rises on its own column up to Metal(METAL-1), and
-# horizontal bands on Metal(METAL) cross every row, BANDS to a row,
-# source and drain in turn from the bottom. A band takes a via from the
-# columns of its own kind only. Tie columns (TIES, as in mos::row) rise
-# the same way and join the source bands. Options, as key value pairs:
+# and drain strip rises on its own column. Tie columns (TIES, as in
+# mos::row) rise the same way and go with the sources.
+#
+# With JOIN bands the columns stop under Metal(METAL), and horizontal
+# bands on Metal(METAL) cross every row, BANDS to a row, source and
+# drain in turn from the bottom. A band takes a via from the columns of
+# its own kind only. With JOIN stacks every column is stacked up to
+# Metal(METAL) along its whole strip, and the two columns of a strip in
+# a facing pair join across the shared bar from Metal2 up, so that the
+# caller lands the top vias wherever its own rail lies. A PIECE above 0
+# cuts every column via into pieces of that length, because Magic's
+# resistance extraction joins the two metals of one via area at a
+# single point.
+#
+# ALONG x draws the whole array transposed: gates run along x, the
+# fingers stack up in y and the rows stand side by side in x, with the
+# lower left corner of the first active area still at X Y.
+#
+# Options, as key value pairs:
 #   rows fingers length width   row count and the mos::row sizes
 #   strip gate_gap gate_cut     as in mos::row
 #   ties tie_width tie_gap      as in mos::row
-#   metal                       band level, Metal2 to Metal5
+#   metal                       band or stack level, Metal2 to Metal5
+#   join                        bands or stacks
+#   along                       y (gates along y) or x
+#   piece                       column via piece length, 0 for whole
 #   bands band_gap              bands to a row and the space between them
 #   row_gap                     active space between pairs
-# Returns a dict: rows (the mos::row dicts), sources and drains (band
-# boxes on Metal(METAL)), bars (one gate bar box per contact row), box
-# (active areas and ties together) and metal.
+# Returns a dict: rows (the mos::row dicts), sources and drains (band or
+# stack boxes on Metal(METAL)), bars (one gate bar box per contact row),
+# box (active areas and ties together) and metal. Transposed rows keep
+# the sides of their own frame, so above is right and left is below.
 proc mos::array {kind x y args} {
     variable kinds
-    variable row_keys
-    variable metal_cover
-
     if {![dict exists $kinds $kind]} {
         error "mos: kind '$kind' is not n or p"
     }
     set options [array_check $args]
+    if {[dict get $options along] eq "y"} {
+        return [array_rows $kind $x $y $options]
+    }
+    set drawn [draw::transposed {array_rows $kind $y $x $options}]
+    return [flip_array $drawn]
+}
+
+# The rows, columns and bands of mos::array in the frame of mos::row
+proc mos::array_rows {kind x y options} {
+    variable row_keys
+    variable metal_cover
     dict with options {}
 
     set row_options {}
@@ -487,12 +579,14 @@ proc mos::array {kind x y args} {
         dict set row_options $key [dict get $options $key]
     }
     set pair_step [expr {$width + 2 * $gate_gap + $gate_cut}]
+    set top [expr {$join eq "stacks" ? $metal : $metal - 1}]
 
     set drawn {}
     set sources {}
     set drains {}
     set bars {}
     set box {}
+    set lower {}
     for {set index 0} {$index < $rows} {incr index} {
         set pair [expr {$index / 2}]
         set row_y [expr {$y + $pair * ($width + $pair_step + $row_gap) + ($index % 2) * $pair_step}]
@@ -503,7 +597,7 @@ proc mos::array {kind x y args} {
             lappend bars [dict get $row bars above]
         }
 
-        # strip and tie columns up to the level under the bands
+        # strip and tie columns
         set strips [dict get $row strips]
         set columns {}
         foreach strip $strips cut [dict get $row cuts] {
@@ -513,33 +607,60 @@ proc mos::array {kind x y args} {
         }
         set tie_columns [dict values [dict get $row ties]]
         foreach column [concat $columns $tie_columns] {
-            for {set level 2} {$level < $metal} {incr level} {
+            for {set level 2} {$level <= $top} {incr level} {
                 draw::rect [draw::metal $level] {*}$column
-                draw::via [expr {$level - 1}] {*}$column
+                draw::via_pieces [expr {$level - 1}] {*}$column $piece
             }
         }
 
-        # bands across the row
-        lassign [lindex $strips 0] band_x1 band_y1 - band_y2
-        set band_x2 [lindex $strips end 2]
-        set band_h [band_height [expr {$band_y2 - $band_y1}] $bands $band_gap]
-        foreach column $tie_columns {
-            set band_x1 [expr {min($band_x1, [lindex $column 0])}]
-            set band_x2 [expr {max($band_x2, [lindex $column 2])}]
-        }
-        for {set band 0} {$band < $bands} {incr band} {
-            set by1 [expr {$band_y1 + $band * ($band_h + $band_gap)}]
-            set band_box [list $band_x1 $by1 $band_x2 [expr {$by1 + $band_h}]]
-            draw::rect [draw::metal $metal] {*}$band_box
-            if {$band % 2 == 0} {
-                lappend sources $band_box
-                set joined [concat [sources $columns] $tie_columns]
+        if {$join eq "stacks"} {
+            # an odd row joins its columns to the even row below it
+            if {$index % 2 == 0} {
+                set lower [list $columns $tie_columns]
+                if {$index == $rows - 1} {
+                    lappend sources {*}[sources $columns] {*}$tie_columns
+                    lappend drains {*}[drains $columns]
+                }
             } else {
-                lappend drains $band_box
-                set joined [drains $columns]
+                set joined {}
+                set joined_ties {}
+                foreach below [lindex $lower 0] above $columns {
+                    lappend joined [list {*}[lrange $below 0 1] {*}[lrange $above 2 3]]
+                }
+                foreach below [lindex $lower 1] above $tie_columns {
+                    lappend joined_ties [list {*}[lrange $below 0 1] {*}[lrange $above 2 3]]
+                }
+                foreach column [concat $joined $joined_ties] {
+                    for {set level 2} {$level <= $metal} {incr level} {
+                        draw::rect [draw::metal $level] {*}$column
+                    }
+                }
+                lappend sources {*}[sources $joined] {*}$joined_ties
+                lappend drains {*}[drains $joined]
             }
-            foreach column $joined {
-                draw::via [expr {$metal - 1}] {*}[draw::overlap $column $band_box]
+        } else {
+            # bands across the row
+            lassign [lindex $strips 0] band_x1 band_y1 - band_y2
+            set band_x2 [lindex $strips end 2]
+            set band_h [band_height [expr {$band_y2 - $band_y1}] $bands $band_gap]
+            foreach column $tie_columns {
+                set band_x1 [expr {min($band_x1, [lindex $column 0])}]
+                set band_x2 [expr {max($band_x2, [lindex $column 2])}]
+            }
+            for {set band 0} {$band < $bands} {incr band} {
+                set by1 [expr {$band_y1 + $band * ($band_h + $band_gap)}]
+                set band_box [list $band_x1 $by1 $band_x2 [expr {$by1 + $band_h}]]
+                draw::rect [draw::metal $metal] {*}$band_box
+                if {$band % 2 == 0} {
+                    lappend sources $band_box
+                    set joined [concat [sources $columns] $tie_columns]
+                } else {
+                    lappend drains $band_box
+                    set joined [drains $columns]
+                }
+                foreach column $joined {
+                    draw::via [expr {$metal - 1}] {*}[draw::overlap $column $band_box]
+                }
             }
         }
 
@@ -558,4 +679,25 @@ proc mos::array {kind x y args} {
         }
     }
     return [dict create rows $drawn sources $sources drains $drains bars $bars box $box metal $metal]
+}
+
+# Every box of an array's dict with x and y exchanged
+proc mos::flip_array {drawn} {
+    set rows {}
+    foreach row [dict get $drawn rows] {
+        set flipped [dict create active [draw::flip [dict get $row active]]]
+        foreach key {gates strips cuts} {
+            dict set flipped $key [lmap box [dict get $row $key] {draw::flip $box}]
+        }
+        foreach key {bars ties} {
+            dict set flipped $key [dict map {side box} [dict get $row $key] {draw::flip $box}]
+        }
+        lappend rows $flipped
+    }
+    set result [dict create rows $rows metal [dict get $drawn metal]]
+    foreach key {sources drains bars} {
+        dict set result $key [lmap box [dict get $drawn $key] {draw::flip $box}]
+    }
+    dict set result box [draw::flip [dict get $drawn box]]
+    return $result
 }
