@@ -96,15 +96,44 @@ proc clamp::diode_lines {netlist {cell esd_dual_d}} {
     return [tlp::flat_lines $lines [tlp::segments $lines] esd]
 }
 
+# The same diodes lumped: one kit ESD diode per kind with the summed area
+# and perimeter of its segments, and the cell's wiring left out.  The
+# extracted network is some 35,000 lines and takes minutes a run, while
+# the clamp's own voltage depends on the junction and its model RS.
+proc clamp::lumped_lines {netlist {cell esd_dual_d}} {
+    set subckt [tlp::read_subckt $netlist $cell]
+    set ports [lsort [dict get $subckt ports]]
+    if {$ports ne {PAD VDD VSS}} {
+        fail "$cell has ports $ports, not PAD, VDD and VSS"
+    }
+    set sums [dict create up {0.0 0.0} down {0.0 0.0}]
+    foreach segment [tlp::segments [dict get $subckt lines]] {
+        lassign [dict get $sums [dict get $segment kind]] area perimeter
+        dict set sums [dict get $segment kind] [list [expr {$area + [dict get $segment area]}] \
+            [expr {$perimeter + [dict get $segment perimeter]}]]
+    }
+    set result {}
+    foreach {kind nodes} {up {PAD VDD} down {VSS PAD}} {
+        lassign [dict get $sums $kind] area perimeter
+        if {$area <= 0} {
+            fail "$cell has no $kind diode segment"
+        }
+        lappend result [format "D%s_lumped %s %s %s area=%.6g pj=%.6g" $kind {*}$nodes \
+            [dict get $tlp::esd_model $kind] $area $perimeter]
+    }
+    return $result
+}
+
 # ----------------------------------------------------------------------
 # Options
 # ----------------------------------------------------------------------
 
 # Settings of the bench from ENVIRONMENT (a dictionary of the SIGNOFF_*
 # variables) and then ARGUMENTS.  Returns a dictionary with header, netlist,
-# folder, corner, vdd, temp and clamp.
+# folder, corner, vdd, temp, clamp and diodes.
 proc clamp::options {arguments environment} {
-    set result [dict create header "" netlist "" folder build/clamp corner "" vdd "" temp "" clamp clamp_rc]
+    set result [dict create header "" netlist "" folder build/clamp corner "" vdd "" temp "" clamp clamp_rc \
+                    diodes lumped]
     foreach {key name} {header SIGNOFF_HEADER netlist SIGNOFF_NETLIST folder SIGNOFF_DIR
                         corner SIGNOFF_CORNER vdd SIGNOFF_VDD temp SIGNOFF_TEMP} {
         if {[dict exists $environment $name]} {
@@ -123,6 +152,7 @@ proc clamp::options {arguments environment} {
             -vdd     { dict set result vdd $value }
             -temp    { dict set result temp $value }
             -clamp   { dict set result clamp $value }
+            -diodes  { dict set result diodes $value }
             default  { fail "unknown option $option" }
         }
     }
@@ -141,6 +171,9 @@ proc clamp::options {arguments environment} {
     }
     if {[dict get $result clamp] ni {clamp_rc kit}} {
         fail "clamp '[dict get $result clamp]' is not clamp_rc or kit"
+    }
+    if {[dict get $result diodes] ni {lumped network}} {
+        fail "diodes '[dict get $result diodes]' is not lumped or network"
     }
     return $result
 }
@@ -445,10 +478,10 @@ proc clamp::hbm_short {level} {
 # Hand check
 # ----------------------------------------------------------------------
 
-# R_on of the lone NMOS (VDS over ID), times the peak clamp CURRENT, over
-# the bench's HOLD voltage.  Returns r_on, hand_v and ratio.
+# R_on of the lone NMOS (VDS over ID), times the clamp CURRENT at the
+# same instant, over the bench's HOLD voltage.  Returns r_on, hand_v and ratio.
 proc clamp::hand_check {vds id current hold} {
-    foreach {name value} [list "drain voltage" $vds "drain current" $id "peak clamp current" $current \
+    foreach {name value} [list "drain voltage" $vds "drain current" $id "clamp current" $current \
                               "hold voltage" $hold] {
         if {![real $value] || $value <= 0} {
             fail "hand check $name '$value' is not above zero"

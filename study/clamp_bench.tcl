@@ -4,7 +4,7 @@
 #
 # Run by signoff as the bench clamp at each corner, or alone:
 #     tclsh study/clamp_bench.tcl -header HEADER -netlist CELLS.spice -corner tt
-#         -vdd 1.2 -temp 25 ?-dir FOLDER? ?-clamp clamp_rc|kit?
+#         -vdd 1.2 -temp 25 ?-dir FOLDER? ?-clamp clamp_rc|kit? ?-diodes lumped|network?
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here clamp.tcl]
@@ -18,7 +18,7 @@ set hbm_read  1e-6
 
 # power-up ramp, the highest supply of every corner
 set ramp_level 1.32
-set ramp_stop  5e-6
+set ramp_stop  3e-6
 
 # triggered current
 set trigger_level 3.0
@@ -26,7 +26,7 @@ set trigger_read  100e-9
 set trigger_stop  200e-9
 
 # timers, powered
-set timer_stop  10e-6
+set timer_stop  4e-6
 set det_share   0.632
 
 # hand check device: the clamp's NMOS as one lone device
@@ -106,10 +106,14 @@ proc supply_names {clamp} {
 # ----------------------------------------------------------------------
 
 proc hbm_run {head clamp} {
-    global netlist hbm_level hbm_stop hbm_read
-    set diodes [clamp::diode_lines $netlist esd_dual_d]
+    global netlist diodes hbm_level hbm_stop hbm_read
+    if {$diodes eq "network"} {
+        set lines [clamp::diode_lines $netlist esd_dual_d]
+    } else {
+        set lines [clamp::lumped_lines $netlist esd_dual_d]
+    }
     set wave [transient hbm {vdd vss pad zap clamp gate} $hbm_stop \
-        [list clamp::hbm_deck $head $diodes $clamp $hbm_level $hbm_stop]]
+        [list clamp::hbm_deck $head $lines $clamp $hbm_level $hbm_stop]]
     set time [dict get $wave time]
     set supply [lmap high [dict get $wave vdd] low [dict get $wave vss] {expr {$high - $low}}]
     set gate [lmap value [dict get $wave gate] low [dict get $wave vss] {expr {$value - $low}}]
@@ -119,15 +123,14 @@ proc hbm_run {head clamp} {
     set rise [clamp::rise $time $zap]
     set decay [clamp::decay $time $zap]
     lassign [clamp::peak $time $supply] hold_time hold
-    lassign [clamp::peak $time [dict get $wave clamp]] - clamp_peak
     lassign [clamp::peak $time [dict get $wave pad]] - pad_peak
     set supply_read [eye::value_at $time $supply $hbm_read]
     set gate_read [eye::value_at $time $gate $hbm_read]
     set short [clamp::hbm_short $hbm_level]
 
     line ""
-    line [format "HBM %g V into PAD against VSS, VDD floating, through esd_dual_d's up diode, to %g us" \
-        $hbm_level [expr {$hbm_stop * 1e6}]]
+    line [format "HBM %g V into PAD against VSS, VDD floating, through esd_dual_d's up diode (%s), to %g us" \
+        $hbm_level [expr {$diodes eq "network" ? "extracted network" : "lumped"}] [expr {$hbm_stop * 1e6}]]
     line [format "  zap current peaks at %.4f A at %.2f ns; the network into a short peaks at %.4f A at %.2f ns (%+.2f %%)" \
         $zap_peak [expr {$zap_time * 1e9}] [dict get $short peak] [expr {[dict get $short peak_time] * 1e9}] \
         [expr {100.0 * ($zap_peak / [dict get $short peak] - 1)}]]
@@ -149,7 +152,8 @@ proc hbm_run {head clamp} {
     figure decay_ns [expr {$decay * 1e9}]
     figure pad_peak_v $pad_peak
     return [dict create hold $hold vds [eye::value_at $time $supply $hold_time] \
-                vgs [eye::value_at $time $gate $hold_time] clamp_peak $clamp_peak]
+                vgs [eye::value_at $time $gate $hold_time] \
+                clamp_at_hold [eye::value_at $time [dict get $wave clamp] $hold_time]]
 }
 
 proc ramp_run {head clamp} {
@@ -213,14 +217,34 @@ proc hand_run {hbm} {
     set vds [dict get $hbm vds]
     set output [simulate hand [clamp::nmos_deck $header $temp $hand $vgs $vds]]
     set id [dict get [ngspice::measures $output id "the hand check's log"] id]
-    set check [clamp::hand_check $vds $id [dict get $hbm clamp_peak] [dict get $hbm hold]]
+    set check [clamp::hand_check $vds $id [dict get $hbm clamp_at_hold] [dict get $hbm hold]]
     line ""
     line [format "hand check: one %s of %g um in %d fingers, l %g um, at the HBM peak of VDD - VSS" \
         $nmos_model $nmos_width_um $nmos_fingers $nmos_length_um]
     line [format "  gate %.4f V and drain %.4f V give %.4f A, so R_on is %.4f ohm" $vgs $vds $id [dict get $check r_on]]
-    line [format "  R_on times the peak clamp current of %.4f A" [dict get $hbm clamp_peak]]
+    line [format "  R_on times the clamp current of %.4f A at that instant" [dict get $hbm clamp_at_hold]]
     figure hand_v [dict get $check hand_v]
     figure hand_ratio [dict get $check ratio]
+}
+
+# Area and devices of the kit's three clamp cells, which the datasheet
+# sets beside clamp_rc's
+proc kit_cells {} {
+    line ""
+    line "the kit's clamp cells"
+    set total 0.0
+    dict for {cell size} [kit_clamp::areas] {
+        line [format "  %-34s %8.1f um2 (%s)" $cell [dict get $size area_um2] [dict get $size source]]
+        if {$cell ne $kit_clamp::pad} {
+            set total [expr {$total + [dict get $size area_um2]}]
+        }
+    }
+    dict for {cell models} [kit_clamp::devices] {
+        dict for {model use} $models {
+            line "  $cell holds $model: $use"
+        }
+    }
+    figure area_um2 $total
 }
 
 # ----------------------------------------------------------------------
@@ -257,6 +281,7 @@ proc bench {} {
     } else {
         line ""
         line "no hand check: its device is the lv NMOS of clamp_rc"
+        kit_cells
     }
 }
 

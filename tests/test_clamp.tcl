@@ -123,6 +123,45 @@ expect_fail clamp_options_unknown_clamp {
     clamp::options {-clamp nokit} $environment
 } {clamp 'nokit' is not clamp_rc or kit}
 
+expect_fail clamp_options_unknown_diodes {
+    clamp::options {-diodes segments} $environment
+} {diodes 'segments' is not lumped or network}
+
+case clamp_options_diodes {
+    assert {[dict get [clamp::options {} $environment] diodes] eq "lumped"} "default is not lumped"
+    assert {[dict get [clamp::options {-diodes network} $environment] diodes] eq "network"} "network not taken"
+}
+
+# ----------------------------------------------------------------------
+# Lumped diodes
+# ----------------------------------------------------------------------
+
+# The case cell has 10 up and 10 down segments of 8 x 0.9 um.
+case clamp_lumped_sums {
+    set lines [clamp::lumped_lines [file join $cases clamp_cells.spice]]
+    assert {[llength $lines] == 2} "[llength $lines] lines"
+    assert {[regexp {^Dup_lumped PAD VDD diodevdd_mod area=72 pj=178$} [lindex $lines 0]]} [lindex $lines 0]
+    assert {[regexp {^Ddown_lumped VSS PAD diodevss_mod area=72 pj=178$} [lindex $lines 1]]} [lindex $lines 1]
+}
+
+expect_fail clamp_lumped_no_down_diode {
+    set path [file join $folder lumped_no_down.spice]
+    set text [exec cat [file join $cases clamp_cells.spice]]
+    write_file $path [join [lsearch -all -inline -not -regexp [split $text \n] {^Xdown_}] \n]\n
+    clamp::lumped_lines $path
+} {has no down diode segment}
+
+expect_fail clamp_lumped_missing_netlist {
+    clamp::lumped_lines [file join $cases clamp_nokit.spice]
+} {no netlist}
+
+expect_fail clamp_lumped_garbled_segment {
+    set path [file join $folder lumped_garbled.spice]
+    set text [exec cat [file join $cases clamp_cells.spice]]
+    write_file $path [string map {"Xup_f1_s1 PAD.1 VDD.1 dpantenna w=8u l=0.9u" "Xup_f1_s1 PAD.1 VDD.1 dpantenna w=8u l=wide"} $text]
+    clamp::lumped_lines $path
+} {not a number}
+
 # ----------------------------------------------------------------------
 # Clamps
 # ----------------------------------------------------------------------
@@ -521,7 +560,7 @@ expect_fail clamp_hand_check_nan_hold {
 
 expect_fail clamp_hand_check_garbled_peak {
     clamp::hand_check 2.0 1.0 1.5A 2.5
-} {hand check peak clamp current '1\.5A'}
+} {hand check clamp current '1\.5A'}
 
 case clamp_gate_share {
     near [clamp::gate_share 0.5 1.0] 50.0 1e-12
@@ -586,6 +625,19 @@ case clamp_bench_half_clamp {
     set result [bench_run half -netlist [file join $cases clamp_cells_half.spice]]
     expect_exit $result 0
     near [figure [dict get $result output] hand_ratio] 0.5 0.05
+}
+
+# The lumped diodes against the segments with the case cell's wiring,
+# a second simulation of the same zap.
+case clamp_bench_lumped_against_network {
+    set lumped [bench_run lumped]
+    set network [bench_run network -diodes network]
+    expect_exit $lumped 0
+    expect_exit $network 0
+    foreach name {hold_v gate_1us_pct peak_a} {
+        set ratio [expr {[figure [dict get $lumped output] $name] / [figure [dict get $network output] $name]}]
+        near $ratio 1.0 0.02
+    }
 }
 
 case clamp_bench_missing_netlist {
@@ -666,19 +718,23 @@ case clamp_fake_exit {
 }
 
 case clamp_fake_gate_never_falls {
-    expect_exit [fake_run fake_release {RELEASE_US 20}] 1 \
+    expect_exit [fake_run fake_release {RELEASE_US 4.1}] 1 \
         {^clamp_bench: the gate does not fall below VDD/2 in the timer run \(clamp: no fall crossing of 0\.6 from}
 }
 
-# A detector of 10.1 us reaches 63.2 % of VDD at 10.1 us, after the run's
-# 10 us, and one of 9.9 us at 9.9 us.
+# A detector of 4.1 us reaches 63.2 % of VDD at 4.1 us, after the run's
+# 4 us, and one of 3.9 us at 3.9 us.
+case clamp_fake_gate_falls_in_time {
+    expect_exit [fake_run fake_release_in_time {RELEASE_US 3.9}] 0
+}
+
 case clamp_fake_detector_too_slow {
-    expect_exit [fake_run fake_detector {DETECTOR_NS 10100}] 1 \
+    expect_exit [fake_run fake_detector {DETECTOR_NS 4100}] 1 \
         {^clamp_bench: the detector does not reach 63\.2 % of VDD in the timer run}
 }
 
 case clamp_fake_detector_just_in_time {
-    expect_exit [fake_run fake_detector_in_time {DETECTOR_NS 9900}] 0
+    expect_exit [fake_run fake_detector_in_time {DETECTOR_NS 3900}] 0
 }
 
 case clamp_fake_garbled_id {
