@@ -33,7 +33,7 @@ set det_share   0.632
 set nmos_model     sg13_lv_nmos
 set nmos_width_um  1000
 set nmos_length_um 0.13
-set nmos_fingers   100
+set nmos_fingers   64
 
 set environment [dict create]
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_TEMP} {

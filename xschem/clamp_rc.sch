@@ -159,7 +159,7 @@ C {lab_pin.sym} 1420 -50 0 1 {name=l48 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 100 0 0 {name=MN1
 l=0.13u
 w=500u
-ng=50
+ng=32
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -171,7 +171,7 @@ C {lab_pin.sym} 1620 100 0 1 {name=l52 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 100 0 0 {name=MN2
 l=0.13u
 w=500u
-ng=50
+ng=32
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
