@@ -51,7 +51,7 @@ The findings are listed in the following table. Severity is blocker (the part ca
      - A 200 um NMOS rail clamp in the slice row holds 0.09 to 0.5 A against the 1.33 A of 2 kV HBM, and 1 um Metal1 rails add 0.054 ohm per um.
      - major
      - clamp_rc is a pad-side block of about 1 mm NMOS on 10 um Metal5 and TopMetal1 buses. VDD - VSS must stay at most 3.0 V at 1.33 A (tt), and a 1 us VDD ramp must not trigger it.
-     - Rows clamp_hold and clamp_ramp in signoff/pad.toml. Cell not built yet (ciopadslice:cell:clamp_rc, pad:spec:clamp_*)
+     - clamp_rc, a pad-side block of 1000 um lv NMOS on Metal5 and TopMetal1 buses 15.5 um wide (doc/clamp_rc.rst). The bench clamp of signoff/pad.toml runs the whole 2 kV HBM pulse, through which VDD - VSS peaks at 2.104 V (tt), 2.675 V (ss) and 1.805 V (ff) against the row clamp_hold's 3.0 V, and the power-up ramp, on which the clamp draws at most 0.329 mA (ss) against clamp_ramp's 1 mA, in ``signoff sim`` runs of this landing. The first layout's metal between the buses and the NMOS dropped 0.8 V at the peak and put ss at 3.36 V; the redrawn array drops at most 0.10 V on each side.
    * - R7
      - Taper gain with a min of 0. Signoff's min is inclusive and a layer pulled back to minimum spacing gains exactly 0, so the planted fault passes.
      - minor
@@ -91,7 +91,7 @@ A second reading of the plan, by the same method, gave the four cases S1 to S4. 
      - clamp_rc with a single 0.5 us RC on a 1 us VDD ramp to 1.2 V. At 0.5 us VDD is 0.60 V and the RC node 0.22 V, so the 1 mm NMOS conducts during power-up. An RC short enough to stay off releases about 0.13 us after an HBM edge, while the pulse still carries about 0.56 A. A row at peak current passes both.
      - major
      - A detector near 0.1 us and an on-timer that only the detector starts. Benches on the whole 2 kV HBM waveform (VDD - VSS at most 3.0 V over the pulse, clamp still on at 1 us) and on a 1 us ramp to 1.32 V (clamp current under 1 mA).
-     - Not built yet (ciopadslice:cell:clamp_rc, pad:spec:clamp_*)
+     - clamp_rc has a detector of 97.6 ns and a hold of 1.71 us at tt (doc/clamp_rc.rst, section 4). The bench clamp of signoff/pad.toml runs the whole 2 kV HBM pulse (rows clamp_hold, at most 3.0 V over the pulse, and clamp_on_1us, gate at least 50 % of VDD - VSS at 1 us, which read 100.1 % at every corner) and the 1 us ramp to 1.32 V (clamp_ramp, at most 0.329 mA of the 1 mA). The fault clamp_timer_bypassed takes the gate from the detector alone. In a scratch ``signoff sim`` at tt it read 0.039 % at 1 us, 9.32 V over the pulse and 10.6 mA on the ramp, so that single RC fails all three rows.
    * - S2
      - 1.33 A into PAD with VSS grounded. The clamp row limits VDD - VSS only, while the up diode puts PAD near 9 V, on the rx_cml_in base, and rx_term pulls VCM and its decoupling towards it. No row limits that voltage.
      - major
@@ -131,7 +131,7 @@ A second reading of the plan, by the same method, gave the four cases S1 to S4. 
      - A 1 us on-timer that trips at VDD/2 releases at 0.69 us, short of the row that asks for conduction at 1 us.
      - minor
      - The on-timer is near 2 us. Only the detector starts it, so power-up is unchanged.
-     - Not built yet (ciopadslice:cell:clamp_rc)
+     - The powered release of clamp_rc's timer is 1.71 us at tt, 1.64 us at ss and 1.51 us at ff (hand value 1.89 us), and in the zap the gate is still at 100 % of VDD - VSS at 1 us at every corner (bench clamp, row clamp_on_1us).
 
 The changes made for cml2cmos, the leakage rule, the maximum rate, the kit's clamp as an anchor and the CI budget were read by one reviewer, given only the requirements and the plan, who ran a toy signoff configuration, DC decks on the kit's models and one schematic-level PRBS7 chain. This gave U1 to U5, which are listed in the following table.
 
@@ -148,7 +148,7 @@ The changes made for cml2cmos, the leakage rule, the maximum rate, the kit's cla
      - A signoff bench deck that includes the kit's IO netlist and names sg13g2_IOPadVdd stops with "no .subckt", because signoff takes sg13g2_* subcircuits from the standard cells only, so every clamp row on that bench fails with the anchor. The kit's clamp carries 0.29 A at 3 V, so at 1.33 A the diodes would set the printed voltage.
      - major
      - The kit's clamp runs in a command bench of its own with stretch rows only, and both clamps print the current at VDD - VSS = 3.0 V, the ramp current and the area.
-     - For sg13g2_IOPadIn: the command bench iopadin of signoff/slice.toml (study/iopadin_bench.tcl), which writes and runs its own deck with the kit's IO netlist, stretch rows only; tests/test_iopadin.tcl. The clamp is not built yet (ciopadslice:cell:clamp_rc, pad:spec:clamp_*).
+     - For sg13g2_IOPadIn: the command bench iopadin of signoff/slice.toml (study/iopadin_bench.tcl), which writes and runs its own deck with the kit's IO netlist, stretch rows only; tests/test_iopadin.tcl. For the clamp: the command bench kit_clamp of signoff/pad.toml runs study/clamp_bench.tcl -clamp kit, whose decks include a copy of the kit's IO netlist with RCClampResistor, RCClampInverter and Clamp_N43N43D4R connected as in sg13g2_IOPadVdd (study/kit_clamp.tcl, tests/test_kit_clamp.tcl), stretch rows only. At tt it prints 0.287 A at 3.0 V against 2.08 A for clamp_rc, 7.11 V of VDD - VSS on the 2 kV zap against 2.104 V, 0.010 mA on the ramp against 0.039 mA, and 5902.7 um2 for its three cells against 3321.1 um2 (doc/clamp_rc.rst, section 6).
    * - U2
      - rx_cml_in's fixture draws 1.545 mA in all against a 0.82 mA tail at tt, so a Liberty leakage of the cell's own power is 1.9 times off signoff's figure, and the Liberty counted the bias cell once per slice and never for itself.
      - major
