@@ -185,9 +185,11 @@ resistance) and esd_dual_d. Its runs are listed below.
   later.
 - Timers: VDD stepped to the corner's supply (section 4).
 
-The figures of ``signoff sim signoff/pad.toml clamp`` and ``signoff sim
-signoff/pad.toml kit_clamp`` at each corner of this landing are listed
-in the following table, with the specification's limits.
+The figures of the clamp bench in the clean-clone CI run of this
+landing (``signoff run signoff/pad.toml``) are listed in the following
+table with the specification's limits. The hand ratios come from
+``signoff sim signoff/pad.toml clamp`` at each corner after the
+schematic took the drawn 64 fingers, which changed no other figure.
 
 .. list-table::
    :header-rows: 1
@@ -228,9 +230,9 @@ in the following table, with the specification's limits.
      - 2.68
      - stated only
    * - hand estimate over the simulated peak
-     - 0.946
-     - 0.961
-     - 0.927
+     - 0.933
+     - 0.951
+     - 0.909
      - 0.8 to 1.25
 
 Once the clamp conducts, the rail falls to about 0.4 V at 1 us, where
@@ -242,7 +244,7 @@ below) reads 0.04 % there.
 The hand check takes the gate voltage and VDD - VSS at the instant of
 the HBM peak, simulates one lone lv NMOS of 1000 um in 64 fingers at
 those voltages in a DC operating point, and multiplies its Vds over Id
-by the clamp current at that instant. The ratio lies within 8 % of 1 at
+by the clamp current at that instant. The ratio lies within 10 % of 1 at
 every corner; the difference is the bus and strip metal, which the lone
 device does not have.
 
@@ -266,7 +268,8 @@ the kit's IO netlist (study/kit_clamp.tcl), with stretch rows only. Its
 rows can never stop clamp_rc's. Every MOS device in it is thick-oxide
 (172 sg13_hv_nmos of l 0.6 um in the clamp, 26 sg13_hv_nmos and 50
 sg13_hv_pmos in the inverter), for the same 1.2 V core supply. The two
-clamps are compared in the following table at tt.
+clamps are compared in the following table at tt, from the same CI
+run.
 
 .. list-table::
    :header-rows: 1
@@ -297,8 +300,8 @@ The kit's cells carry no prBoundary, so their area is the extent of
 every layer in the kit's IO GDS (Clamp_N43N43D4R 2084.6 um2,
 RCClampResistor 905.0 um2, RCClampInverter 2913.1 um2), and
 sg13g2_IOPadVdd is 80 x 180 um in the kit's LEF. Its thick-oxide NMOS of
-757 um carries 0.29 A at 3.0 V, so on the 2 kV zap the rail rises to
-7.1 V, and its single RC of about 0.8 us releases the gate well before
+757 um carries 0.29 A at 3.0 V (0.20 A at ss, 0.38 A at ff), so on the
+2 kV zap the rail rises to 7.1 V (7.98 V at ss, 6.53 V at ff), and its single RC of about 0.8 us releases the gate well before
 1 us.
 
 7 Fault

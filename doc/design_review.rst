@@ -51,7 +51,7 @@ The findings are listed in the following table. Severity is blocker (the part ca
      - A 200 um NMOS rail clamp in the slice row holds 0.09 to 0.5 A against the 1.33 A of 2 kV HBM, and 1 um Metal1 rails add 0.054 ohm per um.
      - major
      - clamp_rc is a pad-side block of about 1 mm NMOS on 10 um Metal5 and TopMetal1 buses. VDD - VSS must stay at most 3.0 V at 1.33 A (tt), and a 1 us VDD ramp must not trigger it.
-     - clamp_rc, a pad-side block of 1000 um lv NMOS on Metal5 and TopMetal1 buses 15.5 um wide (doc/clamp_rc.rst). The bench clamp of signoff/pad.toml runs the whole 2 kV HBM pulse, through which VDD - VSS peaks at 2.104 V (tt), 2.675 V (ss) and 1.805 V (ff) against the row clamp_hold's 3.0 V, and the power-up ramp, on which the clamp draws at most 0.329 mA (ss) against clamp_ramp's 1 mA, in ``signoff sim`` runs of this landing. The first layout's metal between the buses and the NMOS dropped 0.8 V at the peak and put ss at 3.36 V; the redrawn array drops at most 0.10 V on each side.
+     - clamp_rc, a pad-side block of 1000 um lv NMOS on Metal5 and TopMetal1 buses 15.5 um wide (doc/clamp_rc.rst). The bench clamp of signoff/pad.toml runs the whole 2 kV HBM pulse, through which VDD - VSS peaks at 2.104 V (tt), 2.675 V (ss) and 1.805 V (ff) against the row clamp_hold's 3.0 V, and the power-up ramp, on which the clamp draws at most 0.329 mA (ss) against clamp_ramp's 1 mA, in the clean-clone CI run of this landing. The first layout's metal between the buses and the NMOS dropped 0.8 V at the peak and put ss at 3.36 V; the redrawn array drops at most 0.10 V on each side.
    * - R7
      - Taper gain with a min of 0. Signoff's min is inclusive and a layer pulled back to minimum spacing gains exactly 0, so the planted fault passes.
      - minor
