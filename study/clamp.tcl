@@ -27,13 +27,8 @@ proc clamp::fail {message} {
     return -code error "clamp: $message"
 }
 
-# Finite numbers only, since NaN and Inf pass string is double
-proc clamp::real {value} {
-    if {![string is double -strict $value] || [catch {expr {abs(double($value))}} size]} {
-        return 0
-    }
-    return [expr {$size < Inf}]
-}
+# The current-spreading study's test for a finite number
+interp alias {} clamp::real {} tlp::real
 
 # ----------------------------------------------------------------------
 # Sources

@@ -172,11 +172,16 @@ proc ramp_run {head clamp} {
     figure ramp_end_ua [expr {1e6 * [eye::value_at $time $current $ramp_stop]}]
 }
 
+# Wave of the clamp alone on a 1 ns step of VDD from 0 V to LEVEL
+proc stepped {name head clamp level stop} {
+    set source [clamp::step_lines $level VDD $stop]
+    return [transient $name [supply_names $clamp] $stop \
+        [list clamp::supply_deck $head $clamp $source step $stop]]
+}
+
 proc trigger_run {head clamp} {
     global trigger_level trigger_read trigger_stop
-    set source [clamp::step_lines $trigger_level VDD $trigger_stop]
-    set wave [transient trigger [supply_names $clamp] $trigger_stop \
-        [list clamp::supply_deck $head $clamp $source step $trigger_stop]]
+    set wave [stepped trigger $head $clamp $trigger_level $trigger_stop]
     set time [dict get $wave time]
     set current [eye::value_at $time [dict get $wave clamp] $trigger_read]
     line ""
@@ -188,9 +193,7 @@ proc trigger_run {head clamp} {
 
 proc timer_run {head clamp} {
     global vdd timer_stop det_share
-    set source [clamp::step_lines $vdd VDD $timer_stop]
-    set wave [transient timer [supply_names $clamp] $timer_stop \
-        [list clamp::supply_deck $head $clamp $source step $timer_stop]]
+    set wave [stepped timer $head $clamp $vdd $timer_stop]
     set time [dict get $wave time]
     line ""
     line [format "VDD stepped from 0 to the corner's %g V in 1 ns at time zero, to %g us" $vdd [expr {$timer_stop * 1e6}]]
