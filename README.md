@@ -82,7 +82,7 @@ The repository is organized as follows.
 | magic/lib/      | Magic Tcl procedures shared by the layout scripts      |
 | lef/            | Committed LEF abstracts and the slice site             |
 | lib/            | Committed Liberty of the slice cells                   |
-| verilog/        | Verilog models of the slice cells                      |
+| verilog/        | Verilog models of rx_cml_in and cml2cmos, and empty modules without ports of rx_term, rx_endcap and the fillers. bias_mirror has none, so the block's Verilog (block/rx_block.v) does not elaborate with these views. |
 | char/           | Characteriser and Liberty and Verilog writers          |
 | klayout/        | KLayout generator of the npn13G2 devices               |
 | benches/        | ngspice decks of the slice benches                     |
