@@ -43,7 +43,7 @@ CHAR       := char/characterise.tcl char/ngspice.tcl char/config.tcl char/toml.t
 STATIC     := char/static_power.tcl char/ngspice.tcl char/config.tcl char/toml.tcl char/toml_json.py
 SLICE_REPORT := build/signoff/slice/report.json
 
-.PHONY: all install views spice gds lef pex lib block lef-commit tests klvs layers npn signoff power test clean
+.PHONY: all install views spice gds lef pex lib block lef-commit tests klvs layers npn wide-space wide-rows signoff power test clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -201,6 +201,30 @@ layers: $(GDS)
 npn: $(NPN_CELLS:%=build/gds/%.gds)
 	timeout --kill-after=10 300 $(PYTHON_EXE) tools/npn_check.py $^
 
+# The kit's deck checks M1.e, M1.f, Mn.e and Mn.f against each metal's
+# own wide part with shielding on, which hides every neighbour, so they
+# run again here on every cell and on the routed block.
+WIDE_GDS := $(GDS) $(BLOCK).gds
+
+wide-space: $(WIDE_GDS) tools/wide_space.drc
+	@mkdir -p build/log
+	@status=0; \
+	for gds in $(WIDE_GDS); do \
+	    klayout -b -r tools/wide_space.drc -rd input=$$gds > build/log/wide_space.out 2>&1 || status=1; \
+	    grep -v ': pass (' build/log/wide_space.out; \
+	done; \
+	exit $$status
+
+# The same rules on the pair rows of the last slice sign-off, which must
+# have run (signoff's note names the array).
+ROWS_GDS := build/signoff/slice/abutment/placed.gds
+
+wide-rows: tools/wide_space.drc
+	@test -f $(ROWS_GDS) || { echo "wide-rows: no $(ROWS_GDS), run make signoff first"; exit 1; }
+	@mkdir -p build/log
+	@klayout -b -r tools/wide_space.drc -rd input=$(ROWS_GDS) > build/log/wide_rows.out 2>&1; \
+	status=$$?; grep -v ': pass (' build/log/wide_rows.out; exit $$status
+
 # Both configurations run side by side, and each one's output is printed
 # whole when it ends, so its verdict stays its last line.
 signoff: views
@@ -213,13 +237,15 @@ power: $(LIB) char/power_check.tcl
 
 # Every part runs, so the log holds the sign-off verdict after a failure.
 # The parts run side by side, each printed whole and in order with its
-# time.  make power reads the slice sign-off, so it comes last.
-TEST_PARTS := tests klvs layers npn signoff
+# time.  make power and make wide-rows read the slice sign-off, so they
+# come last.
+TEST_PARTS := tests klvs layers npn wide-space signoff
 
 test: all
 	status=0; \
 	bash tools/side_by_side.sh $(foreach part,$(TEST_PARTS),"$(part)=$(MAKE) --no-print-directory $(part)") || status=1; \
 	$(MAKE) --no-print-directory power || status=1; \
+	$(MAKE) --no-print-directory wide-rows || status=1; \
 	exit $$status
 
 clean:

@@ -20,7 +20,7 @@ Each taper gain comes from a variant of esd_dual_d that is built by the same gen
 2 Results
 =========
 
-Every figure in this section comes from one run, ``signoff run signoff/pad.toml`` on 2026-12-22 at the landing of this study, bench beol at the tt corner (build/signoff/pad/spec/beol/tt/command.log), except where a table names another corner. The C_B and C_C rows and the klayout-pex column come from the same bench in the signoff run of the landing of styles B and C, which gave the A and D figures of Magic unchanged.
+Every figure in this section comes from one run, ``signoff run signoff/pad.toml`` at the landing of the wide-line spaces, bench beol at the tt corner (build/signoff/pad/spec/beol/tt/command.log), except where a table or a sentence names another corner or run.
 
 2.1 A against D
 ---------------
@@ -30,14 +30,14 @@ The PAD wiring capacitance of both styles is given in the following table. The p
 =========================  ==========  ===========
 Figure                     Magic       klayout-pex
 =========================  ==========  ===========
-C_A (fF)                   414.1       222.0
-C_B (fF)                   265.5       146.4
-C_C (fF)                   198.3       125.7
-C_D (fF)                   149.0       100.1
-(C_A - C_D) / C_A (%)      64.0        54.9
+C_A (fF)                   359.1       194.0
+C_B (fF)                   231.6       129.0
+C_C (fF)                   177.6       115.0
+C_D (fF)                   137.0       93.6
+(C_A - C_D) / C_A (%)      61.8        51.7
 =========================  ==========  ===========
 
-B and C lower the PAD capacitance too, by cutting Metal1 to Metal4, and C more than B because its rail pieces face a PAD piece over 2.0 um of the 8.8 um period instead of 4.8 um. D stays lowest. The B and C figures are printed only. The klayout-pex column comes from the netlist with resistance that signoff signs off (resistor nodes of a net folded into the net), and it equals the figures of the capacitance-only klayout-pex run of the study's landing.
+B and C lower the PAD capacitance too, by cutting Metal1 to Metal4, and C more than B because its rail pieces face a PAD piece over 2.0 um of the 8.8 um period instead of 4.8 um. D stays lowest. The B and C figures are printed only. The klayout-pex column comes from the netlist with resistance that signoff signs off (resistor nodes of a net folded into the net).
 
 The drawn FEOL of the two cells is equal, as the following table shows. nSD is not drawn in either cell, because the kit forms N+ where pSD is absent. The spec row beol_feol_equal holds the sum of the absolute differences to 0 um2.
 
@@ -53,15 +53,15 @@ NWell    843.360       843.360
 2.2 Taper gain per metal
 ------------------------
 
-The following table lists, for each metal, the PAD capacitance of D with that metal's offset set to zero and the gain over D. The floor of every gain is 2 % of C_A (8.3 fF).
+The following table lists, for each metal, the PAD capacitance of D with that metal's offset set to zero and the gain over D. The floor of every gain is 2 % of C_A (7.2 fF).
 
 ======  =================  ==================
 Metal   Variant (fF)       Gain (% of C_A)
 ======  =================  ==================
-Metal2  209.4              14.58
-Metal3  225.5              18.48
-Metal4  236.4              21.10
-Metal5  234.5              20.64
+Metal2  186.5              13.77
+Metal3  201.3              17.92
+Metal4  213.3              21.24
+Metal5  212.1              20.92
 ======  =================  ==================
 
 2.3 Equation (1) against extraction
@@ -74,16 +74,16 @@ The per-metal coupling in aF per um of facing length is given in the following t
 ======  =====  ======  ======  ====  ========  =====  =========
 Metal   Style  d_s     t_m     ed    Eq. (1)   Magic  Extracted
 ======  =====  ======  ======  ====  ========  =====  =========
-Metal1  A      0.210   0.420   4.1   72.6      187.8  179.6
-Metal2  A      0.210   0.490   4.1   84.7      231.5  227.7
-Metal3  A      0.210   0.490   4.1   84.7      228.4  221.6
-Metal4  A      0.210   0.490   4.1   84.7      231.4  235.8
-Metal5  A      0.210   0.490   4.1   84.7      230.0  231.0
-Metal1  D      0.210   0.420   4.1   72.6      187.8  179.6
-Metal2  D      0.710   0.490   4.1   25.1      60.5   60.3
-Metal3  D      1.210   0.490   4.1   14.7      32.3   32.2
-Metal4  D      1.710   0.490   4.1   10.4      28.9   29.0
-Metal5  D      1.710   0.490   4.1   10.4      30.7   30.7
+Metal1  A      0.240   0.420   4.1   63.5      157.0  151.2
+Metal2  A      0.240   0.490   4.1   74.1      198.0  195.1
+Metal3  A      0.240   0.490   4.1   74.1      193.2  188.4
+Metal4  A      0.240   0.490   4.1   74.1      203.0  206.4
+Metal5  A      0.240   0.490   4.1   74.1      203.6  204.3
+Metal1  D      0.240   0.420   4.1   63.5      157.0  151.2
+Metal2  D      0.740   0.490   4.1   24.0      58.0   57.7
+Metal3  D      1.240   0.490   4.1   14.3      31.5   31.4
+Metal4  D      1.740   0.490   4.1   10.2      28.4   28.5
+Metal5  D      1.740   0.490   4.1   10.2      30.2   30.2
 ======  =====  ======  ======  ====  ========  =====  =========
 
 The extraction follows the kit's rule to within 4 %, and both lie 2.2 to 3.0 times above equation (1), which has no fringe term. Metal1 is the same in both styles, as it must be.
@@ -91,7 +91,7 @@ The extraction follows the kit's rule to within 4 %, and both lie 2.2 to 3.0 tim
 2.4 Magic against klayout-pex
 -----------------------------
 
-klayout-pex 0.6.12 with its 2.5D engine reads 46 % less than Magic on A and 33 % less on D, so the two extractions disagree by more than the 15 % that the study expects. Both agree on the direction and size of the saving (55 % and 64 %). A separate klayout-pex run on A with its capacitance report (--report-caps) gives 101.5 of its 108.8 fF between PAD and VDD as same-layer sidewall coupling, about 116 aF/um on Metal2 at 0.21 um, against the 228 aF/um that Magic extracts there. The disagreement is listed in signoff/pending as ciopadslice:study:beol_kpex_agreement.
+klayout-pex 0.6.12 with its 2.5D engine reads 46 % less than Magic on A and 32 % less on D, so the two extractions disagree by more than the 15 % that the study expects. Both agree on the direction and size of the saving (52 % and 62 %). A separate klayout-pex run on A, with the settings of tools/kpex.sh and its capacitance report (--report-caps), gives 87.3 of its 94.8 fF between PAD and VDD as same-layer sidewall coupling, about 99 aF/um on Metal2 at 0.24 um over the 181.64 um facing length, against the 195 aF/um that Magic extracts there. The disagreement is listed in signoff/pending as ciopadslice:study:beol_kpex_agreement.
 
 2.5 The kit's ESD pair
 ----------------------
@@ -101,12 +101,12 @@ The PAD capacitance including the junctions was measured in ngspice AC at 1 MHz 
 =======  ===========  ===========  ==============  ========  ========
 Corner   A (fF)       D (fF)       Kit pair (fF)   A / kit   D / kit
 =======  ===========  ===========  ==============  ========  ========
-tt       532.2        267.1        108.2           4.92      2.47
-ss       543.4        278.4        116.9           4.65      2.38
-ff       525.1        260.1        101.5           5.17      2.56
+tt       477.2        255.1        108.2           4.41      2.36
+ss       488.4        266.4        116.9           4.18      2.28
+ff       470.1        248.1        101.5           4.63      2.44
 =======  ===========  ===========  ==============  ========  ========
 
-With the wiring capacitors removed from the extracted netlist, the 20 antenna diodes of either cell give 118.1 fF at tt (a separate run of study/pad_cap.tcl on the same netlists), near the kit pair's 108.2 fF. The difference to the kit pair is therefore the wiring of section 2.1. With the junctions included, D is 49.8 % below A at tt.
+With the wiring capacitors removed from the extracted netlist, the 20 antenna diodes of either cell give 118.1 fF at tt (a separate run of study/pad_cap.tcl on the netlists of that run), near the kit pair's 108.2 fF. The difference to the kit pair is therefore the wiring of section 2.1. With the junctions included, D is 46.5 % below A at tt.
 
 3 Verification
 ==============
@@ -116,10 +116,10 @@ The spec rows beol_reduction, beol_feol_equal and beol_gain_metal2 to beol_gain_
 The following tests cover the study's own code.
 
 * tests/test_beol.tcl: the netlist reader on missing, empty, garbled, truncated and non-numeric input, a substrate node that is not named as ground, two netlists with unequal capacitance in both orders, gains of 1.99 % and 2.01 % of C_A on either side of the floor, the interconnect-stack and Magic-rule readers, equation (1) by hand, and the Metal1 hand check below.
-* tests/test_beol_geometry.tcl: facing space and length of both cells, the Metal1 facing length of A against the generator's parameters (178.72 um per net), and failing inputs.
+* tests/test_beol_geometry.tcl: facing space and length of both cells, the Metal1 facing length of A against the generator's parameters (178.48 um per net), and failing inputs.
 * tests/test_kpex.tcl and tests/test_pad_cap.tcl: the second extraction and the AC tool, including a junction capacitance worked out from the model's parameters.
 
-The Metal1 hand check takes the PAD-to-VDD coupling of A's Metal1 alone. Equation (1) gives 72.6 aF/um and the coplanar-strip fringe of both faces, e0 * ed * K(k') / K(k) with k = s / (s + 2w) for the 1.19 um anode metal, gives 90.1 aF/um. Over the 178.72 um facing length this is 29.1 fF by hand, and Magic extracts 32.1 fF. The test passes within a ratio of 0.75 to 1.33, which a factor of 2 cannot meet.
+The Metal1 hand check takes the PAD-to-VDD coupling of A's Metal1 alone. Equation (1) gives 63.5 aF/um and the coplanar-strip fringe of both faces, e0 * ed * K(k') / K(k) with k = s / (s + 2w) for the 1.16 um anode metal, gives 86.7 aF/um. Over the 178.48 um facing length this is 26.8 fF by hand, and Magic extracts 27.0 fF (a separate run of the test's steps on the build of the run of section 2). The test passes within a ratio of 0.75 to 1.33, which a factor of 2 cannot meet.
 
 4 Limits of the Study
 =====================

@@ -15,14 +15,14 @@ The study drives the extracted netlist of each style (esd_dual_a to esd_dual_d) 
 
 The figures are the largest over the smallest current, over the ten segments of the intended diode (segment ratio) and over its two fingers (finger ratio). The spec rows rank A and D more uniform than B and C at 1 A. The rank figure is min(B, C) / max(A, D) of the segment ratios, with a floor of 1.01 so that a tie fails. Two more rows take the same rank over the finger ratios.
 
-The netlist is the one that signoff signs off, written by klayout-pex 2.5D with resistance and capacitance (tools/kpex.sh), because Magic's resistance extraction fails on these cells. The study works on its own copy. The kit's antenna diodes are fitted in reverse bias only, and their series resistance gives kilohms per segment. The copy therefore replaces every dpantenna by diodevdd_mod and every dantenna by diodevss_mod from the kit's ESD model file, with the same area and perimeter. The unchanged netlist is run at the same source amplitude and printed beside, always at 25 C. On the antenna models ngspice 45 makes no progress on its pulse at 125 C (seen with the tt and with the ss libraries) and stops with a timestep too small at -40 C (ff, in the first signoff run of this landing), while at 25 C each run ends in about 10 s. A run of the rewritten netlist in which less than 99 % of the PAD current flows in the intended diode fails.
+The netlist is the one that signoff signs off, written by klayout-pex 2.5D with resistance and capacitance (tools/kpex.sh), because Magic's resistance extraction fails on these cells. The study works on its own copy. The kit's antenna diodes are fitted in reverse bias only, and their series resistance gives kilohms per segment. The copy therefore replaces every dpantenna by diodevdd_mod and every dantenna by diodevss_mod from the kit's ESD model file, with the same area and perimeter. The unchanged netlist is run at the same source amplitude and printed beside, always at 25 C. On the antenna models ngspice 45 makes no progress on its pulse at 125 C (seen with the tt and with the ss libraries) and stops with a timestep too small at -40 C (ff, in the first signoff run of the study's landing), while at 25 C each run ends in about 10 s. A run of the rewritten netlist in which less than 99 % of the PAD current flows in the intended diode fails.
 
 The study is the bench tlp in signoff/pad.toml (study/tlp_bench.tcl, with the procedures in study/tlp.tcl). signoff runs it at the tt, ss and ff corners. Each run is a transient of 90 ns in ngspice with the KLU solver and one thread.
 
 2 Results
 =========
 
-Unless a table says otherwise, the figures of this section come from one run of the bench alone at 25 C with the kit's typical diode models, on the netlists of ``make pex`` at the landing of this study (``tclsh study/tlp_bench.tcl -netlist CELLS.spice -header HEADER``, HEADER holding ``.lib cornerDIO.lib dio_tt``).
+Unless a section says otherwise, the figures of this section come from the tt run (25 C, the kit's typical diode models) of the bench tlp in ``signoff run signoff/pad.toml`` at the landing of the wide-line spaces, on the netlists of ``make pex`` of that landing (build/signoff/pad/spec/tlp/tt/command.log).
 
 2.1 Segment and finger ratios
 -----------------------------
@@ -32,30 +32,30 @@ The ratios of every style, polarity and amplitude are given in the following tab
 =====  =====  ===========  ==========  =======  =============  ============
 Style  Diode  Current (A)  Source (V)  PAD (V)  Segment ratio  Finger ratio
 =====  =====  ===========  ==========  =======  =============  ============
-A      up     0.50         28.29       3.292    1.0559         1.0298
-A      up     1.00         55.59       5.588    1.0564         1.0300
-A      up     1.33         73.60       7.097    1.0565         1.0301
-A      down   0.50         27.72       2.721    1.0787         1.0411
-A      down   1.00         54.40       4.404    1.0800         1.0418
-A      down   1.33         72.00       5.505    1.0804         1.0419
-B      up     0.50         28.43       3.426    1.1882         1.0281
-B      up     1.00         55.85       5.855    1.1897         1.0283
-B      up     1.33         73.95       7.452    1.1902         1.0283
-B      down   0.50         27.85       2.852    1.2701         1.0380
-B      down   1.00         54.67       4.666    1.2750         1.0386
-B      down   1.33         72.35       5.854    1.2763         1.0387
-C      up     0.50         28.43       3.426    1.1882         1.0281
-C      up     1.00         55.85       5.855    1.1897         1.0283
-C      up     1.33         73.95       7.452    1.1902         1.0283
-C      down   0.50         27.85       2.852    1.2701         1.0380
-C      down   1.00         54.67       4.666    1.2750         1.0386
-C      down   1.33         72.35       5.854    1.2763         1.0387
-D      up     0.50         28.29       3.292    1.0559         1.0298
-D      up     1.00         55.59       5.588    1.0564         1.0300
-D      up     1.33         73.60       7.097    1.0565         1.0301
-D      down   0.50         27.72       2.721    1.0787         1.0411
-D      down   1.00         54.40       4.404    1.0800         1.0418
-D      down   1.33         72.00       5.505    1.0804         1.0419
+A      up     0.50         28.30       3.296    1.0574         1.0303
+A      up     1.00         55.59       5.595    1.0578         1.0306
+A      up     1.33         73.61       7.106    1.0580         1.0306
+A      down   0.50         27.73       2.725    1.0807         1.0418
+A      down   1.00         54.41       4.410    1.0821         1.0425
+A      down   1.33         72.01       5.514    1.0825         1.0427
+B      up     0.50         28.43       3.434    1.1928         1.0285
+B      up     1.00         55.87       5.871    1.1944         1.0287
+B      up     1.33         73.97       7.474    1.1948         1.0288
+B      down   0.50         27.86       2.860    1.2767         1.0386
+B      down   1.00         54.68       4.682    1.2818         1.0391
+B      down   1.33         72.38       5.875    1.2831         1.0393
+C      up     0.50         28.43       3.434    1.1928         1.0285
+C      up     1.00         55.87       5.871    1.1944         1.0287
+C      up     1.33         73.97       7.474    1.1948         1.0288
+C      down   0.50         27.86       2.860    1.2767         1.0386
+C      down   1.00         54.68       4.682    1.2818         1.0391
+C      down   1.33         72.38       5.875    1.2831         1.0393
+D      up     0.50         28.30       3.296    1.0574         1.0303
+D      up     1.00         55.59       5.595    1.0578         1.0306
+D      up     1.33         73.61       7.106    1.0580         1.0306
+D      down   0.50         27.73       2.725    1.0807         1.0418
+D      down   1.00         54.41       4.410    1.0821         1.0425
+D      down   1.33         72.01       5.514    1.0825         1.0427
 =====  =====  ===========  ==========  =======  =============  ============
 
 In every style the highest segment current flows in segment 5, next to the PAD bus at the top of the stripes, and the lowest in segment 1 at the bottom. For the up diode they are up_f1_s5 and up_f2_s1, and for the down diode down_f2_s5 and down_f1_s1. The ratios barely move with the amplitude, because the model's series resistance (289.6 ohm um2 for the up diode, 40 ohm per segment) ballasts each segment and is linear.
@@ -67,40 +67,40 @@ The rank figures at 1 A are given in the following table. The segment ranks pass
 =====  ============  ===========  ============================
 Diode  Segment rank  Finger rank  Spec row
 =====  ============  ===========  ============================
-up     1.1262        0.9983       tlp_rank_up, at least 1.01
-down   1.1805        0.9969       tlp_rank_down, at least 1.01
+up     1.1291        0.9982       tlp_rank_up, at least 1.01
+down   1.1846        0.9968       tlp_rank_down, at least 1.01
 =====  ============  ===========  ============================
 
 2.2 Unchanged netlist
 ---------------------
 
-The unchanged netlist, with the antenna diodes, gives the figures below at the same source amplitude. The table lists the 1 A runs. Over all three amplitudes the PAD voltage is 26.8 to 70.7 V and the share 57.5 to 78.3 %. The segment ratio is at most 1.0005 in every style, because the antenna model's series resistance swamps the metal. From the PAD voltage and the intended current of style A at 1 A (up), that is about 16 kohm per segment. PAD rises until the opposite diode conducts in breakdown, so every run is below the 99 % floor. That is why the study rewrites the models.
+The unchanged netlist, with the antenna diodes, gives the figures below at the same source amplitude. The table lists the 1 A runs. Over all three amplitudes the PAD voltage is 26.8 to 70.8 V and the share 57.5 to 78.3 %. The segment ratio is at most 1.0005 in every style, because the antenna model's series resistance swamps the metal. From the PAD voltage and the intended current of style A at 1 A (up), that is about 16 kohm per segment. PAD rises until the opposite diode conducts in breakdown, so every run is below the 99 % floor. That is why the study rewrites the models.
 
 =====  =====  ===============  =======  =========  =============
 Style  Diode  PAD current (A)  PAD (V)  Share (%)  Segment ratio
 =====  =====  ===============  =======  =========  =============
 A      up     0.0466           53.26    68.61      1.0001
-A      down   0.0435           52.23    60.73      1.0001
-B      up     0.0469           53.51    68.56      1.0005
-B      down   0.0438           52.48    60.66      1.0004
-C      up     0.0469           53.51    68.56      1.0005
-C      down   0.0438           52.48    60.66      1.0004
+A      down   0.0435           52.23    60.72      1.0001
+B      up     0.0469           53.53    68.56      1.0005
+B      down   0.0438           52.49    60.66      1.0004
+C      up     0.0469           53.53    68.56      1.0005
+C      down   0.0438           52.49    60.66      1.0004
 D      up     0.0466           53.26    68.61      1.0001
-D      down   0.0435           52.23    60.73      1.0001
+D      down   0.0435           52.23    60.72      1.0001
 =====  =====  ===============  =======  =========  =============
 
 2.3 One-sided feed
 ------------------
 
-To show that the ratio can move, one run per style feeds the pulse at the PAD node of the lowest segment of finger 1 of the up diode instead of at the PAD pin, at the 1 A source amplitude. The current now has to spread from one corner of the diode along the stripes. The ratios rise from 1.056 to 1.319 (A and D) and from 1.190 to 1.850 (B and C), as the following table shows.
+To show that the ratio can move, one run per style feeds the pulse at the PAD node of the lowest segment of finger 1 of the up diode instead of at the PAD pin, at the 1 A source amplitude. The current now has to spread from one corner of the diode along the stripes. The ratios rise from 1.058 to 1.326 (A and D) and from 1.194 to 1.874 (B and C), as the following table shows.
 
 =====  =============  ============  =======================
 Style  Segment ratio  Finger ratio  Segment ratio, PAD feed
 =====  =============  ============  =======================
-A      1.3192         1.2106        1.0564
-B      1.8498         1.4619        1.1897
-C      1.8498         1.4619        1.1897
-D      1.3192         1.2106        1.0564
+A      1.3259         1.2147        1.0578
+B      1.8739         1.4741        1.1944
+C      1.8739         1.4741        1.1944
+D      1.3259         1.2147        1.0578
 =====  =============  ============  =======================
 
 2.4 Hand check
@@ -111,9 +111,9 @@ One segment current is compared with a hand calculation. For style A at 1 A, the
 =======================================  ======
 Figure                                   Value
 =======================================  ======
-hand calculation, one segment (mA)       100.97
+hand calculation, one segment (mA)       100.98
 simulated mean of the ten segments (mA)  100.00
-hand over simulated                      1.0097
+hand over simulated                      1.0098
 =======================================  ======
 
 The hand figure is about 1 % above the simulated mean, because it leaves out the metal. A simulated current wrong by a factor of 2 would give 0.5 or 2. In tests/test_tlp.tcl, the hand calculation meets a value worked out separately within 1 %, while a doubled RS moves it by about 6 % and a junction turned the wrong way by far more.
@@ -121,19 +121,19 @@ The hand figure is about 1 % above the simulated mean, because it leaves out the
 2.5 Solver
 ----------
 
-The bench uses ngspice's KLU solver, which is about ten times faster on these netlists. The pulse of style A, up diode, 1 A was run once more without it. The PAD current, the PAD voltage and the highest and lowest segment currents agreed to all seven printed digits (1.000000 A, 5.587982 V, 102.9159 mA and 97.4240 mA). The run without KLU took 83 s on one core.
+The bench uses ngspice's KLU solver, which is about five times faster on these netlists. The pulse of style A, up diode, 1 A was run twice on the netlist of the run named above, outside the bench, from one deck that differed only in ``.options klu`` against ``.options sparse``. The PAD current, the PAD voltage and all ten segment currents of the up diode agreed to all seven printed digits (1.000000 A, 5.594577 V, and 102.9936 mA and 97.36272 mA for the highest and lowest segment). The run took 22 s with KLU and 112 s without it, each on one core.
 
 2.6 Corners
 -----------
 
-The bench tlp ran at the three corners of signoff/pad.toml in the signoff run of this landing (build/signoff/pad/spec/tlp/CORNER/command.log). The tt figures equal those above to every printed digit. The ESD diode models have no corner, so only the temperature moves the figures, as the following table shows.
+The bench tlp ran at the three corners of signoff/pad.toml in the same signoff run (build/signoff/pad/spec/tlp/CORNER/command.log). The ESD diode models have no corner, so only the temperature moves the figures, as the following table shows.
 
 ======  =======  ===========  ===========  =============  ==============  ==================
 Corner  Temp     Rank, up     Rank, down   Finger, up     Finger, down    Hand / simulated
 ======  =======  ===========  ===========  =============  ==============  ==================
-tt      25 C     1.1262       1.1805       0.99833        0.99692         1.0097
-ss      125 C    1.1258       1.1795       0.99834        0.99695         1.0021
-ff      -40 C    1.1265       1.1813       0.99832        0.99690         1.0145
+tt      25 C     1.1291       1.1846       0.99824        0.99676         1.0098
+ss      125 C    1.1287       1.1835       0.99825        0.99680         1.0022
+ff      -40 C    1.1294       1.1853       0.99823        0.99674         1.0146
 ======  =======  ===========  ===========  =============  ==============  ==================
 
 The intended share was 100 % at every corner, and the unchanged netlist (at 25 C) gave at least 57.5 %.
@@ -154,4 +154,4 @@ The ratio is a proxy, and it sees less than the paper's failure analysis. The fo
 
 The ratio, share, rank and hand-check procedures are tested in tests/test_tlp.tcl, with unequal currents in both orders, values just past the 1.01 and 99 % floors, a single segment, zero and negative currents, and missing and garbled input. The bench is also run there end to end on a small netlist whose feed resistors fix which segment carries the most. The naming of the segments by position is tested in tests/test_kpex.tcl.
 
-In the signoff run of this landing (``signoff run signoff/pad.toml``, 10 min on the shared 8-core machine), the rows tlp_rank_up, tlp_rank_down and tlp_intended_share passed at all three corners. The rows tlp_finger_rank_up and tlp_finger_rank_down failed at every corner and stand in signoff/pending, with two open items of the study, the terminal attachment of section 3 (ciopadslice:study:tlp_pieces) and the temperature of the unchanged netlist of section 1 (ciopadslice:study:tlp_unchanged_temp).
+In the signoff run named in section 2, the rows tlp_rank_up, tlp_rank_down and tlp_intended_share passed at all three corners. The rows tlp_finger_rank_up and tlp_finger_rank_down failed at every corner and stand in signoff/pending, with two open items of the study, the terminal attachment of section 3 (ciopadslice:study:tlp_pieces) and the temperature of the unchanged netlist of section 1 (ciopadslice:study:tlp_unchanged_temp).

@@ -26,7 +26,7 @@ The findings are listed in the following table. Severity is blocker (the part ca
      - Style D with two fingers on a shared 1.8 um cathode stripe. The cathode metal left on Metal3 and above is 1.8 - 2 x (0.42 + offset) um, which is zero or less from a 0.5 um offset on.
      - blocker
      - Every rail stripe is 4.00 um wide in every style (default cathode_width). The generator refuses an offset that leaves under 0.30 um of cathode metal on a shared stripe.
-     - tests/test_generator.tcl (the case just past 0.30 um) and ``signoff run signoff/pad.toml`` (DRC and LVS of esd_dual_d with offsets of 0.5, 1.0, 1.5 and 1.5 um on Metal2 to Metal5). The bench beol measures D's PAD-to-cathode space on the drawn layout as 0.71, 1.21, 1.71 and 1.71 um on Metal2 to Metal5, each over about 178 um of facing cathode metal per diode (doc/beol_study.rst, section 2.3).
+     - tests/test_generator.tcl (the case just past 0.30 um) and ``signoff run signoff/pad.toml`` (DRC and LVS of esd_dual_d with offsets of 0.5, 1.0, 1.5 and 1.5 um on Metal2 to Metal5). The bench beol measures D's PAD-to-cathode space on the drawn layout as 0.74, 1.24, 1.74 and 1.74 um on Metal2 to Metal5, each over about 178 um of facing cathode metal per diode (doc/beol_study.rst, section 2.3).
    * - R2
      - Per-finger TLP ratio of a symmetric two-finger cell. The antenna diode models put kilohms in series with each finger against milliohms of metal, and NWell and substrate extract as one node, so every style reads 1.000.
      - major
@@ -190,7 +190,7 @@ Magic's resistance extraction fails on the diode cells, so the current-spreading
      - make pex runs as many cells at a time as the machine has cores for (two on the 2-core machine), and the bench uses the KLU solver. The measured time is recorded in R10 and U5.
      - The CI log of the landing (R10)
    * - P2
-     - signoff's check wants the supplied netlist to hold at least half of Magic's capacitance. kpex reads 46 % (A) and 33 % (D) below Magic on the PAD net, so a kpex that was wrong by a factor of 2 could still pass.
+     - signoff's check wants the supplied netlist to hold at least half of Magic's capacitance. kpex reads 46 % (A) and 32 % (D) below Magic on the PAD net, so a kpex that was wrong by a factor of 2 could still pass.
      - major
      - None in the check, which is signoff's. The capacitance figures of the BEOL study stay on Magic's netlist, and the disagreement stays open.
      - ciopadslice:study:beol_kpex_agreement in signoff/pending
@@ -254,14 +254,14 @@ The findings are listed in the following table.
      - Fix
      - Covered by
    * - L1
-     - The Metal5 VDD and VSS buses of esd_dual_d came from the pin rectangles (y = 0 to 6.0 um) and ended 0.355 um below every PAD stripe, where D's Metal5 offset asks for 1.71 um.
+     - The Metal5 VDD and VSS buses of esd_dual_d came from the pin rectangles (y = 0 to 6.0 um) and ended 0.355 um below every PAD stripe, where D's Metal5 offset asks for 1.74 um.
      - major
-     - The outlet to the pins keeps the top cathode metal's pull-back, so D's pins end at y = 4.675 um. This went in with the BEOL study.
-     - tests/test_beol_geometry.tcl measures the least PAD-to-rail space of D on the built GDS, corners included, as 1.71 um on Metal5 for VDD and VSS, and a copy with the VDD Metal5 moved 5 nm towards the PAD bus fails at 1.705 um.
+     - The outlet to the pins keeps the top cathode metal's pull-back, so D's pins end at y = 4.660 um. This went in with the BEOL study.
+     - tests/test_beol_geometry.tcl measures the least PAD-to-rail space of D on the built GDS, corners included, as 1.74 um on Metal5 for VDD and VSS, and a copy with the VDD Metal5 moved 5 nm towards the PAD bus fails at 1.735 um.
    * - L2
      - pSD reached 0.03 um past the boundary on the left, bottom and right of every cell, where a neighbour may hold nSD.
      - major
-     - The drawing sits 0.03 um inside the boundary, the pSD grow of Magic's output rules, and the boundary grew to 34.66 x 55.44 um.
+     - The drawing sits 0.03 um inside the boundary, the pSD grow of Magic's output rules, and the boundary is 34.66 x 55.47 um.
      - ``make layers`` (tools/layers.tcl -inside prBoundary.boundary) and tests/test_layers.tcl, with a case just outside on each edge and a copy of esd_dual_a with one pSD shape moved 5 nm out. On the build before the fix the check reported pSD 0.030 um past the left, bottom and right edges of esd_dual_a and esd_dual_d.
    * - L3
      - 253 tap contacts removed over 8.6 um of the up diode's outer rail passed LVS, the mechanism of the known miss of section 6. Made again here, the same 8.6 um removes 264 contacts.

@@ -54,15 +54,15 @@ the lower left corner of the cell.
    * - PAD
      - signal
      - TopMetal2 (Metal5 below it)
-     - 4.385 51.440 28.275 55.440
+     - 4.400 51.470 28.260 55.470
    * - VDD
      - power
      - Metal5
-     - 16.830 0.000 32.630 6.030 (D: top at 4.675)
+     - 16.830 0.000 32.630 6.030 (D: top at 4.660)
    * - VSS
      - ground
      - Metal5
-     - 0.030 0.000 15.830 6.030 (D: top at 4.675)
+     - 0.030 0.000 15.830 6.030 (D: top at 4.660)
 
 B and C have the pins of A. All four cells are LEF blocks (CLASS
 BLOCK) with their wells tied inside. Their abstracts are
@@ -113,7 +113,7 @@ written.
      - 0.50
      - Activ space from PAD stripe to rail stripe
    * - metal_space
-     - 0.21
+     - 0.24
      - PAD-to-rail metal space on Metal1, and on every metal of A
    * - top_cathode
      - Metal5
@@ -154,7 +154,11 @@ written.
 
 A shared rail stripe keeps cathode_width + (gap - metal_space) - 2 x
 offset of metal on each level, and the generator refuses an offset that
-leaves less than 0.30 um, the least that carries a via.
+leaves less than 0.30 um, the least that carries a via. It also refuses
+a metal_space under 0.24 um. Every PAD and rail line is wider than
+0.39 um and runs beside its neighbour for more than 1 um, so the
+wide-line space of Metal2 to Metal5 (Mn.e, 0.24 um) applies on every
+level, and it also meets that of Metal1 (M1.e, 0.22 um).
 
 The generator also refuses a parameter set that does not match its
 style. A and D take no cut, B and C take no offset, D needs an offset, B
@@ -169,7 +173,7 @@ bar.
 ==============
 
 The PAD-to-rail metal space of each style is given in the following
-table, in um. The PAD stripe metal is 1.19 um wide on every level.
+table, in um. The PAD stripe metal is 1.16 um wide on every level.
 
 .. list-table::
    :header-rows: 1
@@ -179,25 +183,25 @@ table, in um. The PAD stripe metal is 1.19 um wide on every level.
      - esd_dual_d
      - Shared rail metal, D
    * - Metal1
-     - 0.21
-     - 0.21
-     - 4.29
+     - 0.24
+     - 0.24
+     - 4.26
    * - Metal2
-     - 0.21
-     - 0.71
-     - 3.29
+     - 0.24
+     - 0.74
+     - 3.26
    * - Metal3
-     - 0.21
-     - 1.21
-     - 2.29
+     - 0.24
+     - 1.24
+     - 2.26
    * - Metal4
-     - 0.21
-     - 1.71
-     - 1.29
+     - 0.24
+     - 1.74
+     - 1.26
    * - Metal5
-     - 0.21
-     - 1.71
-     - 1.29
+     - 0.24
+     - 1.74
+     - 1.26
 
 The offsets also pull the rail bus, the rail ends and the Metal5 outlet
 to the VDD and VSS pins back from the PAD stack by the same amount, so
@@ -206,7 +210,7 @@ widened outward to keep its cross-section. That is not done, because a
 shared rail has no outward side and the outer rails lie at the cell
 edge, so each offset narrows the rail metal of D on that level.
 
-B and C keep the A space of 0.21 um wherever a PAD piece faces a rail
+B and C keep the A space of 0.24 um wherever a PAD piece faces a rail
 piece, but they face each other over less length. The pieces on Metal1
 to Metal4 are given in the following table, per segment pitch of
 8.8 um.
@@ -237,12 +241,9 @@ ladder, so the lowest and highest rail pieces of C are shorter than
 5 Measured figures
 ==================
 
-The drawn figures below come from `make layers` (tools/layers.tcl, merged
-GDS areas) and `signoff run signoff/pad.toml`. The cell size, the
-boundary area and the area figure come from the runs made after the
-drawing was moved 0.03 um inside the boundary. In those runs the wiring
-capacitance of each cell and the BEOL study's reduction and taper gains
-came out as before, to the digits printed here.
+The figures below come from `make layers` (tools/layers.tcl, merged GDS
+areas) and `signoff run signoff/pad.toml`, both run at the landing of
+the wide-line spaces.
 
 .. list-table::
    :header-rows: 1
@@ -254,22 +255,22 @@ came out as before, to the digits printed here.
      - esd_dual_d
      - Source
    * - cell size (um)
-     - 34.66 x 55.44
-     - 34.66 x 55.44
-     - 34.66 x 55.44
-     - 34.66 x 55.44
+     - 34.66 x 55.47
+     - 34.66 x 55.47
+     - 34.66 x 55.47
+     - 34.66 x 55.47
      - LEF SIZE, prBoundary
    * - prBoundary area (um2)
-     - 1921.550
-     - 1921.550
-     - 1921.550
-     - 1921.550
+     - 1922.590
+     - 1922.590
+     - 1922.590
+     - 1922.590
      - make layers
    * - area figure (um2)
-     - 1921.6
-     - 1921.6
-     - 1921.6
-     - 1921.6
+     - 1922.6
+     - 1922.6
+     - 1922.6
+     - 1922.6
      - signoff lvs, CELL.area_um2
    * - Activ area (um2)
      - 1514.800
@@ -302,16 +303,16 @@ came out as before, to the digits printed here.
      - 20
      - signoff lvs
    * - wiring capacitance, all nets, klayout-pex (fF)
-     - 261.3
-     - 176.6
-     - 163.7
-     - 137.8
+     - 233.4
+     - 159.3
+     - 153.0
+     - 131.5
      - signoff pex, CELL.wiring_fF
    * - PAD to VDD and VSS, Magic (fF)
-     - 414.1
-     - 265.5
-     - 198.3
-     - 149.0
+     - 359.1
+     - 231.6
+     - 177.6
+     - 137.0
      - bench beol
 
 The Activ, pSD and NWell areas are equal, the XOR of each of these
@@ -323,9 +324,7 @@ figure is the whole capacitance of the klayout-pex netlist that signoff
 signs off, VDD to VSS included. The Magic row is the PAD wiring
 capacitance to the rails, from the BEOL capacitance study
 (doc/beol_study.rst). The klayout-pex and Magic figures disagree, which
-the study lists as open. The figures of B and C and the klayout-pex row
-come from the signoff run of the landing of B and C, the others from the
-landings of A, D and the study.
+the study lists as open.
 
 6 Verification
 ==============
@@ -333,7 +332,11 @@ landings of A, D and the study.
 All four cells pass the kit's KLayout DRC deck, Magic and netgen LVS
 against the xschem netlist, the LEF check, the rebuilt-view check and
 the check of the supplied klayout-pex netlist in `signoff run
-signoff/pad.toml`, and the kit's KLayout LVS deck (tools/klvs.tcl). The planted fault down_contacts_removed, which removes
+signoff/pad.toml`, and the kit's KLayout LVS deck (tools/klvs.tcl).
+The kit's deck reports no violation of the wide-line space rules (M1.e,
+M1.f, M2.e to M5.f) in any layout (README, Known Issues), so `make
+wide-space` checks them with tools/wide_space.drc, and all four cells
+pass. The planted fault down_contacts_removed, which removes
 every contact of one N+ segment of the down diode in esd_dual_a, is
 caught by signoff's LVS.
 
@@ -342,7 +345,7 @@ included, lies inside its prBoundary, and tests/test_layers.tcl shows
 that a copy of esd_dual_a with one pSD shape moved 5 nm out fails on
 that edge. tests/test_beol_geometry.tcl measures the least PAD-to-rail
 space on each metal of the built GDS, corners included. In esd_dual_d it
-is 0.21, 0.71, 1.21, 1.71 and 1.71 um on Metal1 to Metal5, and a copy
+is 0.24, 0.74, 1.24, 1.74 and 1.74 um on Metal1 to Metal5, and a copy
 with the Metal5 VDD metal moved 5 nm towards the PAD bus fails.
 
 The following were not checked:

@@ -86,7 +86,7 @@ following table.
      - Cell
    * - Metal1
      - rails only
-     - devices and local wiring, at least 0.21 um from the rails
+     - devices and local wiring, at least 0.22 um from the rails (M1.e)
    * - Metal2, Metal4
      - vertical signal routing (the kit's tech LEF direction)
      - local wiring, signal pins on Metal2
@@ -95,7 +95,7 @@ following table.
      - local wiring
    * - Metal5
      - none
-     - the two bias tracks, and own metal at least 0.21 um from them
+     - the two bias tracks, and own metal at least 0.24 um from them (Mn.e)
    * - TopMetal1
      - vertical VDD and VSS straps, at most 40 um apart
      - rx_endcap only (its VSS plate over the MIM)
@@ -262,6 +262,8 @@ below (``make block``).
    :alt: routed block rx_block, two rows
 
 The block is 525.60 x 35.04 um with 76 instances and every row cell is
-used. In the run of the cml2cmos landing the router ended with no
-violation, and signoff's routed check passed its DRC (the kit's KLayout
-deck) and LVS (128 devices).
+used. In the runs of the landing of the wide-line spaces the
+router ended with no violation, signoff's routed check passed its
+DRC (the kit's KLayout deck) and LVS (128 devices), and `make
+wide-space` found no violation of the wide-line space rules, which the
+kit's deck does not report (README, Known Issues).

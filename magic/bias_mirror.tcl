@@ -36,7 +36,6 @@ namespace eval bias {
     variable vcm_column   {5.40 6.00}
 
     # riser and pin sizes
-    variable rail_space   0.21
     variable via_height   0.60
     variable column       0.40
     variable pin_x        18.81
@@ -86,7 +85,6 @@ proc bias::resistor {} {
     variable res_width
     variable res_length
     variable vcm_column
-    variable rail_space
 
     set resistor [polyres::draw $res_x $res_y [expr {$res_x + $res_width}] \
         [expr {$res_y + $res_length}]]
@@ -98,7 +96,7 @@ proc bias::resistor {} {
     # lower head across to a column that rises to the VCM track
     lassign [dict get $resistor low] mx1 - - my2
     lassign $vcm_column cx1 cx2
-    set my1 [expr {[lindex [slice::rail VSS] 1] + $rail_space}]
+    set my1 [expr {[lindex [slice::rail VSS] 1] + $slice::rail_space}]
     draw::rect metal1 $mx1 $my1 $cx2 $my2
     draw::rect metal1 $cx1 $my1 $cx2 [lindex [slice::track VCM] 1]
     stack VCM 1 $cx1 $cx2

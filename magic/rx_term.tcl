@@ -18,7 +18,6 @@ namespace eval rx_term {
     variable gap         0.72
 
     # head metal and the via columns down to the VCM track
-    variable rail_space  0.21
     variable pin_height  1.20
     variable vcm_top     9.60
     variable columns     8
@@ -43,11 +42,10 @@ proc rx_term::sites {} {
 
 # Lower head: Metal1 down from the contact row, Metal2 pin over it
 proc rx_term::input {name index head} {
-    variable rail_space
     variable pin_height
 
     lassign $head mx1 - mx2 my2
-    set my1 [expr {[lindex [slice::rail VSS] 1] + $rail_space}]
+    set my1 [expr {[lindex [slice::rail VSS] 1] + $slice::rail_space}]
     set py2 [expr {$my1 + $pin_height}]
 
     draw::rect metal1 $mx1 $my1 $mx2 $my2

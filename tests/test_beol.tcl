@@ -210,7 +210,7 @@ expect_fail beol_fringe_zero_width {
 
 # Extracted PAD-to-VDD coupling of A's Metal1 alone against equation (1)
 # plus the coplanar-strip fringe of both faces. The anode metal is
-# 0.90 + 2 x 0.145 = 1.19 um wide and the cathode is taken as wide.
+# 0.90 + 2 x 0.13 = 1.16 um wide and the cathode is taken as wide.
 case beol_metal1_by_hand {
     set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "/opt/eda/bin/python3"}]
     set gds [file join $test::root build gds esd_dual_a.gds]
@@ -227,7 +227,7 @@ case beol_metal1_by_hand {
     set extracted [expr {1e15 * [dict get [beol::read_caps $folder/metal1.spice esd_dual_a] {PAD VDD}]}]
 
     lassign [dict get [beol::itf $itf] Metal1] thickness er
-    set per_um [expr {[beol::eq1 $thickness $er $space] + [beol::coplanar_fringe $er 1.19 $space]}]
+    set per_um [expr {[beol::eq1 $thickness $er $space] + [beol::coplanar_fringe $er 1.16 $space]}]
     set hand [expr {$per_um * $length / 1000.0}]
     set ratio [expr {$extracted / $hand}]
     assert {$ratio > 0.75 && $ratio < 1.33} \

@@ -258,8 +258,8 @@ case beol_geometry_space_a {
 case beol_geometry_space_d {
     check_least esd_dual_d $gds_d
     set result [geometry --space --metal Metal5 $gds_d]
-    expect_exit $result 0 {^Metal5 VDD 1\.710$}
-    expect_exit $result 0 {^Metal5 VSS 1\.710$}
+    expect_exit $result 0 {^Metal5 VDD 1\.740$}
+    expect_exit $result 0 {^Metal5 VSS 1\.740$}
 }
 
 # The VDD Metal5 of D moved 5 nm towards the PAD bus
@@ -268,7 +268,7 @@ expect_fail beol_geometry_space_d_moved {
     set mover [file join $test::root tests cases moved_shape.py]
     expect_exit [run $python_exe $mover $gds_d $moved 67/0 top 5 24.73 3.0] 0
     check_least esd_dual_d $moved
-} {^Metal5 VDD least space 1\.705 um, under 1\.71 um$}
+} {^Metal5 VDD least space 1\.735 um, under 1\.74 um$}
 
 # The corner is 0.5 um away, and no edge faces it.
 case beol_geometry_space_corner {

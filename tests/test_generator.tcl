@@ -57,20 +57,20 @@ expect_fail generator_top_cathode_unknown {
     esd_dual::check [params top_cathode Metal6]
 } {top_cathode is 'Metal6'}
 
-# A shared 4.00 um stripe keeps 4.29 - 2 x offset of cathode metal, and
+# A shared 4.00 um stripe keeps 4.26 - 2 x offset of cathode metal, and
 # the least that carries a via is 0.30 um.
 case generator_offset_at_limit {
-    esd_dual::check [params style D cathode_offset {0 0 0 1.995}]
+    esd_dual::check [params style D cathode_offset {0 0 0 1.98}]
 }
 expect_fail generator_offset_past_limit {
-    esd_dual::check [params style D cathode_offset {0 0 0 2.0}]
-} {offset 2.0 on Metal5 leaves 0.290 um of cathode metal}
+    esd_dual::check [params style D cathode_offset {0 0 0 1.985}]
+} {offset 1.985 on Metal5 leaves 0.290 um of cathode metal}
 case generator_metal_space_at_limit {
-    esd_dual::check [params metal_space 0.21]
+    esd_dual::check [params metal_space 0.24]
 }
 expect_fail generator_metal_space_past_limit {
-    esd_dual::check [params metal_space 0.205]
-} {metal_space 0.205 is under 0.21}
+    esd_dual::check [params metal_space 0.235]
+} {metal_space 0.235 is under 0.24}
 expect_fail generator_segment_off_grid {
     esd_dual::check [params finger_width 40.001]
 } {off the 5 nm grid}
@@ -277,13 +277,13 @@ expect_fail generator_rail_piece_short {
     esd_dual::check [style_c cut {4.8 0.495}]
 } {cut pieces \{4.8 0.495\} are under 0.50 um}
 
-# Rail pieces at least metal_space apart, so at most 8.8 - 0.21 = 8.59 um
+# Rail pieces at least metal_space apart, so at most 8.8 - 0.24 = 8.56 um
 case generator_rail_gap_at_limit {
-    esd_dual::check [style_c cut {4.8 8.59}]
+    esd_dual::check [style_c cut {4.8 8.56}]
 }
 expect_fail generator_rail_gap_past_limit {
-    esd_dual::check [style_c cut {4.8 8.595}]
-} {rail pieces 8.595 um at pitch 8.800 um are closer than metal_space}
+    esd_dual::check [style_c cut {4.8 8.565}]
+} {rail pieces 8.565 um at pitch 8.800 um are closer than metal_space}
 
 # ----------------------------------------------------------------------
 # Cut spans against a hand calculation
@@ -292,8 +292,8 @@ expect_fail generator_rail_gap_past_limit {
 # Heights in the cell from the defaults: the ring band puts y0 at 2.0,
 # then bus 4.0 and gap 0.5 give y_seg 6.5, five 8.0 um segments 0.8 apart
 # end at 49.7, and gap 0.5 and bar 1.0 give y_top 51.2.  Metal1 grows
-# (0.5 - 0.21) / 2 = 0.145 um past the bus (6.145) and below the bar (50.055).
-set ladder {y_seg 6.5 y_low 2.0 y_high 51.2 bus_top 6.145 bar_bottom 50.055}
+# (0.5 - 0.24) / 2 = 0.13 um past the bus (6.13) and below the bar (50.07).
+set ladder {y_seg 6.5 y_low 2.0 y_high 51.2 bus_top 6.13 bar_bottom 50.07}
 
 proc spans {params} {
     dict with ::ladder {}
@@ -344,22 +344,22 @@ case generator_spans_c_rail {
     same_spans [lrange $rail end end] {{47.1 51.2}}
 }
 
-# Piece -1 starts at 6.5 + 4.0 - 8.8 - 3.0 + shift = shift - 1.3, so shift 7.5 puts it 0.055 um above bus_top
+# Piece -1 starts at 6.5 + 4.0 - 8.8 - 3.0 + shift = shift - 1.3, so shift 7.5 puts it 0.07 um above bus_top
 expect_fail generator_spans_near_bus {
     esd_dual::check [style_c cut_shift 7.5]
     spans [style_c cut_shift 7.5]
-} {a rail piece at y 6.200 to 12.200 um ends 0.055 um from the bus or bar}
+} {a rail piece at y 6.200 to 12.200 um ends 0.070 um from the bus or bar}
 case generator_spans_bus_at_limit {
-    spans [style_c cut_shift 7.655]
+    spans [style_c cut_shift 7.67]
 }
 
-# Piece 4 ends at 6.5 + 4.0 + 35.2 + 3.0 + shift = 48.7 + shift, so shift 1.2 stops it 0.155 um under bar_bottom
+# Piece 4 ends at 6.5 + 4.0 + 35.2 + 3.0 + shift = 48.7 + shift, so shift 1.2 stops it 0.17 um under bar_bottom
 expect_fail generator_spans_near_bar {
     esd_dual::check [style_c cut_shift 1.2]
     spans [style_c cut_shift 1.2]
-} {a rail piece at y 43.900 to 49.900 um ends 0.155 um from the bus or bar}
+} {a rail piece at y 43.900 to 49.900 um ends 0.170 um from the bus or bar}
 case generator_spans_bar_at_limit {
-    spans [style_c cut_shift 1.145]
+    spans [style_c cut_shift 1.13]
 }
 
 # ----------------------------------------------------------------------

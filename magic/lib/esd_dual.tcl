@@ -28,7 +28,7 @@ proc esd_dual::defaults {} {
         anode_width    0.90
         cathode_width  4.00
         gap            0.50
-        metal_space    0.21
+        metal_space    0.24
         top_cathode    Metal5
         cathode_offset {0 0 0 0}
         cut            {}
@@ -89,9 +89,11 @@ proc esd_dual::check {params} {
         }
     }
 
-    # Metal1 space and the least widths and spaces of the kit
-    if {[dict get $params metal_space] < 0.21} {
-        fail "metal_space [dict get $params metal_space] is under 0.21 um (M2.b)"
+    # Every PAD and rail line is wider than 0.39 um and runs beside its
+    # neighbour for more than 1 um, so the wide-line space of Metal2 to
+    # Metal5 (Mn.e) holds on every level, Metal1 (M1.e, 0.22 um) included.
+    if {[dict get $params metal_space] < 0.24} {
+        fail "metal_space [dict get $params metal_space] is under 0.24 um (Mn.e)"
     }
     if {[dict get $params gap] < [dict get $params metal_space]} {
         fail "gap is less than metal_space"

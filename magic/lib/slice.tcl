@@ -9,8 +9,11 @@ namespace eval slice {
     variable pitch        0.48
     variable height       15.12
 
-    # Metal1 rails, centred on the bottom (VSS) and top (VDD) edges
+    # Metal1 rails, centred on the bottom (VSS) and top (VDD) edges.
+    # Cell Metal1 that runs beside a rail for more than 1 um keeps the
+    # wide-line space of M1.e from it.
     variable rail_width   1.00
+    variable rail_space   0.22
 
     # tap strips under the rails, one contact per site
     variable tap_width    0.44

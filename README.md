@@ -33,9 +33,9 @@ Two commands set up and run everything on a fresh machine. They are run from the
 | Command     | Action                                                                       |
 |-------------|------------------------------------------------------------------------------|
 | `make`      | Installs what is missing (`tools/install.sh`), then builds the SPICE, GDS and LEF views, the klayout-pex netlists, the Liberty of the slice cells and the routed block |
-| `make test` | Runs `make`, then side by side the tests, the kit's KLayout LVS, the layer check, the npn13G2 device check and `signoff run` on signoff/pad.toml and signoff/slice.toml, and then `make power` |
+| `make test` | Runs `make`, then side by side the tests, the kit's KLayout LVS, the layer check, the npn13G2 device check, the wide-line space check and `signoff run` on signoff/pad.toml and signoff/slice.toml, and then `make power` and `make wide-rows` |
 
-Views are written to build/ and are never committed. Magic's resistance extraction fails on the diode cells, so `make pex` writes their netlists with resistance and capacitance by klayout-pex (tools/kpex.sh), and signoff signs off those netlists. clamp_rc holds MOS devices, which Magic's resistance extraction handles, so it is signed off on Magic's own netlist with resistance. The klayout-pex runs, the characterisation and the block run side by side, with a job count from the machine's cores (`JOBS`), and so do the parts of `make test` (tools/side_by_side.sh), each printed whole and in order. `make lib` writes the Liberty of the slice cells without logic from their LEF, adds the standing power of bias_mirror from an ngspice operating point and characterises rx_cml_in and cml2cmos in ngspice on the netlists that `signoff extract` writes (char/). `make power` compares the Liberty power of rx_cml_in, cml2cmos and bias_mirror with the supply currents that the benches of the last slice sign-off printed, and fails when that report is missing. `make block` places and routes the block in OpenROAD and writes its GDS and picture. `make lef-commit` copies the built LEF abstracts, Liberty and generated Verilog into lef/, lib/ and verilog/. CI runs `.ci/run`, which calls the same targets under a one-hour limit and prints the pending list at the end.
+Views are written to build/ and are never committed. Magic's resistance extraction fails on the diode cells, so `make pex` writes their netlists with resistance and capacitance by klayout-pex (tools/kpex.sh), and signoff signs off those netlists. clamp_rc holds MOS devices, which Magic's resistance extraction handles, so it is signed off on Magic's own netlist with resistance. The klayout-pex runs, the characterisation and the block run side by side, with a job count from the machine's cores (`JOBS`), and so do the parts of `make test` (tools/side_by_side.sh), each printed whole and in order. `make lib` writes the Liberty of the slice cells without logic from their LEF, adds the standing power of bias_mirror from an ngspice operating point and characterises rx_cml_in and cml2cmos in ngspice on the netlists that `signoff extract` writes (char/). `make power` compares the Liberty power of rx_cml_in, cml2cmos and bias_mirror with the supply currents that the benches of the last slice sign-off printed, and fails when that report is missing. `make block` places and routes the block in OpenROAD and writes its GDS and picture. `make wide-space` checks the wide-line space rules M1.e, M1.f and M2.e to M5.f (tools/wide_space.drc) on every cell and on the routed block, and `make wide-rows` on the rows of cell pairs that the last slice sign-off laid out for its abutment check (section 6). `make lef-commit` copies the built LEF abstracts, Liberty and generated Verilog into lef/, lib/ and verilog/. CI runs `.ci/run`, which calls the same targets under a one-hour limit and prints the pending list at the end.
 
 ## 3 Tools
 
@@ -69,7 +69,7 @@ The installer also makes `$HOME/.xschem`, because parallel xschem batch runs can
 
 A cell is signed off only when the last line printed by `signoff run` on its configuration (signoff/pad.toml for the pad-side cells, signoff/slice.toml for the slice cells and the routed block) is `SIGNOFF PASS`. A last line of `SIGNOFF OPEN` means that every remaining failure is on the pending list in signoff/pending. Any other ending is a failure.
 
-The BEOL capacitance study is the bench beol of signoff/pad.toml, with its AC comparison against the kit's ESD pair in the bench beol_ac, so it runs inside `signoff run` and nowhere else. On the study's landing it gave a PAD wiring capacitance of 414.1 fF for esd_dual_a and 149.0 fF for esd_dual_d (doc/beol_study.rst). The current-spreading study is the bench tlp in the same way (doc/current_spreading.rst). The rail clamp's 2 kV HBM, power-up and step runs are the bench clamp of signoff/pad.toml (study/clamp_bench.tcl), and the kit's own supply clamp runs on the same benches as the anchor kit_clamp, with stretch rows only (doc/clamp_rc.rst). The maximum PRBS7 rate of rx_cml_in and of the chain through cml2cmos is the bench rate of signoff/slice.toml (study/rate_bench.tcl, read by study/eye.tcl), and the receiver table is doc/receiver.rst, with the kit's sg13g2_buf_2 and sg13g2_IOPadIn beside it as anchors in the stretch rows of the benches kit_anchor and iopadin.
+The BEOL capacitance study is the bench beol of signoff/pad.toml, with its AC comparison against the kit's ESD pair in the bench beol_ac, so it runs inside `signoff run` and nowhere else. In the signoff run of the present drawing it gave a PAD wiring capacitance of 359.1 fF for esd_dual_a and 137.0 fF for esd_dual_d (doc/beol_study.rst). The current-spreading study is the bench tlp in the same way (doc/current_spreading.rst). The rail clamp's 2 kV HBM, power-up and step runs are the bench clamp of signoff/pad.toml (study/clamp_bench.tcl), and the kit's own supply clamp runs on the same benches as the anchor kit_clamp, with stretch rows only (doc/clamp_rc.rst). The maximum PRBS7 rate of rx_cml_in and of the chain through cml2cmos is the bench rate of signoff/slice.toml (study/rate_bench.tcl, read by study/eye.tcl), and the receiver table is doc/receiver.rst, with the kit's sg13g2_buf_2 and sg13g2_IOPadIn beside it as anchors in the stretch rows of the benches kit_anchor and iopadin.
 
 ## 5 Repository Layout
 
@@ -95,3 +95,7 @@ The repository is organized as follows.
 | tests/fixtures/ | Test inputs taken from elsewhere                       |
 | tests/faults/   | Deliberate test bug patches, planted by signoff in a copy |
 | doc/            | Datasheets (esd_dual.rst, clamp_rc.rst, slice_template.rst, rx_cml_in.rst, cml2cmos.rst, bias_mirror.rst), receiver table (receiver.rst), BEOL capacitance study (beol_study.rst), current-spreading study (current_spreading.rst) and review table (design_review.rst) |
+
+## 6 Known Issues
+
+The kit's KLayout deck checks the wide-line space rules M1.e, M1.f and M2.e to M5.f against the wide part of the same metal with shielding on. The edge of that wide part then hides every neighbour, so the deck, and `signoff run` with it, reports no violation of these rules. tools/wide_space.drc runs the same rules with the kit's values and without shielding, and `make test` fails on any violation. In the runs of the landing of the wide-line spaces every cell, the routed block and the pair rows of the slice sign-off passed it. The pair rows are read from signoff's build folder (build/signoff/slice/abutment/placed.gds), so `make wide-rows` needs a slice sign-off before it.
