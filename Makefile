@@ -221,9 +221,7 @@ ROWS_GDS := build/signoff/slice/abutment/placed.gds
 
 wide-rows: tools/wide_space.drc
 	@test -f $(ROWS_GDS) || { echo "wide-rows: no $(ROWS_GDS), run make signoff first"; exit 1; }
-	@mkdir -p build/log
-	@klayout -b -r tools/wide_space.drc -rd input=$(ROWS_GDS) > build/log/wide_rows.out 2>&1; \
-	status=$$?; grep -v ': pass (' build/log/wide_rows.out; exit $$status
+	@$(MAKE) --no-print-directory wide-space WIDE_GDS=$(ROWS_GDS)
 
 # Both configurations run side by side, and each one's output is printed
 # whole when it ends, so its verdict stays its last line.

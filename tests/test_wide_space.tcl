@@ -65,9 +65,6 @@ case wide_space_m1_f_alone {
 case wide_space_wide_right {
     expect_exit [wide_space [cell m1_wide_right]] 1 {^wide_space m1_wide_right M1\.e: FAIL 1 at \(0\.307, 5\.000\) }
 }
-case wide_space_wide_left {
-    expect_exit [wide_space [cell m1_wide_left]] 1 {^wide_space m1_wide_left M1\.e: FAIL 1 at \(0\.607, 5\.000\) }
-}
 
 # Two narrow lines left of the wide one and one right of it, counted by
 # hand.  The corner reach of 0.092 um stretches the two left markers.

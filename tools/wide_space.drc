@@ -53,17 +53,22 @@ if top_name.empty?
 end
 fail_run("#{gds_file}: no cell #{top_name}") unless layout.has_cell?(top_name)
 
-source(gds_file, top_name)
+source(layout, layout.cell(top_name))
 
-# Rules
-metals = [["M1", "Metal1", [8, 0], "M1"]] +
-         (2..5).map { |level| ["M#{level}", "Metal#{level}", [{ 2 => 10, 3 => 30, 4 => 50, 5 => 67 }[level], 0], "Mn"] }
+# Rules: name, metal, GDS layer and the key prefix in the kit's table
+metals = [
+  ["M1", "Metal1", 8,  "M1"],
+  ["M2", "Metal2", 10, "Mn"],
+  ["M3", "Metal3", 30, "Mn"],
+  ["M4", "Metal4", 50, "Mn"],
+  ["M5", "Metal5", 67, "Mn"]
+]
 checks = []
-metals.each do |name, long_name, (number, datatype), prefix|
+metals.each do |name, long_name, number, prefix|
   %w[e f].each do |letter|
     key = "#{prefix}_#{letter}"
     checks << {
-      rule: "#{name}.#{letter}", metal: long_name, layer: [number, datatype],
+      rule: "#{name}.#{letter}", metal: long_name, layer: [number, 0],
       space: rule_value(rules, key, rules_file),
       width: rule_value(rules, "#{key}_w", rules_file),
       run: rule_value(rules, "#{key}_cr", rules_file)

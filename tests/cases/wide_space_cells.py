@@ -23,9 +23,8 @@ CELLS = {
     "m1_at_limit": {METAL1: pair(500, 220, 200)},
     "m1_past_limit": {METAL1: pair(500, 215, 200)},
 
-    # the wide line on the right, then on the left
+    # the wide line on the right (m1_past_limit has it on the left)
     "m1_wide_right": {METAL1: pair(200, 215, 500)},
-    "m1_wide_left": {METAL1: pair(500, 215, 200)},
 
     # both lines 0.30 um wide pass at 0.20 um, one 0.305 um wide fails
     "m1_width_at_limit": {METAL1: pair(300, 200, 300)},
